@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# Makefile  dabsar build, benches and sign-off
+# ------------------------------------------------------------------------------
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+FLOW_HOME    ?= /opt/orfs/flow
+export PDK_ROOT
+export PDK   := ihp-sg13g2
+export TMPDIR := /tmp
+
+PYTHON       ?= python3
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS        := sar_tgsw sar_cdac sar_drv sar_comp
+NETLISTS     := $(CELLS:%=build/cells/%.spice)
+CONFIG       := signoff/dabsar.toml
+
+STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RTL          := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+
+.PHONY: all netlist cosim synth logic typical corners test clean
+
+all: netlist cosim synth
+
+# ---- leaf cells: xschem to SPICE ---------------------------------------------
+# xschem comments out the top .subckt line; it is restored so that the
+# netlist can be included as it is, and the closing .end is dropped.
+netlist: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells/raw $< >/dev/null
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/cells/raw/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# ---- logic: d_cosim library, synthesis, SPICE netlist ------------------------
+# vlnggen names its output after a .v argument, so .sv sources leave a hidden
+# ./.so behind; ngspice exits 0 even when Verilator fails, so the move checks it.
+cosim: build/cosim/sar_cosim.so
+
+build/cosim/sar_cosim.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/sar_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 && mv .so sar_cosim.so
+
+synth: build/syn/sar_ctrl.spice
+
+build/syn/sar_ctrl.spice: rtl/sar_ctrl.sv syn/sar_ctrl.ys scripts/netlist_spice.py
+	mkdir -p build/syn
+	ln -sf $(STDCELL_LIB) build/syn/stdcell.lib
+	yosys -q -l build/syn/sar_ctrl.log -s syn/sar_ctrl.ys
+	$(PYTHON) scripts/netlist_spice.py build/syn/sar_ctrl.json $@
+
+# vvp exits 0 whatever the checks say, so its closing line is read
+logic: rtl/sar_ctrl.sv tests/logic/tb_sar_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	vvp -n build/logic/tb_sar_ctrl.vvp | tee build/logic/tb_sar_ctrl.log
+	tail -n 1 build/logic/tb_sar_ctrl.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+cdac: MSB step over VREF/2, bit 6 settling and top-plate tracking
+* ------------------------------------------------------------------------------
+* cdac.sp  CDAC MSB step, settling and tracking
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vref=0.9
+
+* ---- supplies ----------------------------------------------------------------
+vvdd    vdd_src  0        {vdd}
+rvdd    vdd_src  vdd      1
+vvref   vref_src 0        {vref}
+rvref   vref_src vref     10
+cvref   vref     0        100p
+
+* ---- inputs ------------------------------------------------------------------
+* Both inputs hold the previous sample (0.95 V and 0.05 V) until 60 ns, then
+* move to mid-rail before tracking starts, where both gate devices are weakest.
+vinp    vinp_src 0        pwl(0 0.95 60n 0.95 61n 0.5)
+vinn    vinn_src 0        pwl(0 0.05 60n 0.05 61n 0.5)
+rinp    vinp_src vinp     1k
+rinn    vinn_src vinn     1k
+
+* ---- sampling clock ----------------------------------------------------------
+* SAMP is high at t = 0 for the operating point, low from 50 ns to hold the old
+* sample, high for five periods from 62.5 ns, and falls at 375 ns.
+vsamp   samp_src 0        pwl(0 {vdd} 50n {vdd} 51n 0 62.5n 0 63.5n {vdd} 375n {vdd} 376n 0)
+rsamp   samp_src samp_in  50
+xbufs   samp     samp_in  vdd 0  sg13g2_buf_1
+xinvs   sampb    samp_in  vdd 0  sg13g2_inv_1
+
+* ---- driver inputs -----------------------------------------------------------
+* P bit 6 rises at the first CLK edge after sampling; every other bit stays low.
+vmsb    msb_src  0        pwl(0 0 437.5n 0 438.5n {vdd})
+rmsb    msb_src  msb_in   50
+vlow    low_src  0        0
+rlow    low_src  low_in   50
+
+xbp6    ap6      msb_in   vdd 0  sg13g2_buf_1
+xbp5    ap5      low_in   vdd 0  sg13g2_buf_1
+xbp4    ap4      low_in   vdd 0  sg13g2_buf_1
+xbp3    ap3      low_in   vdd 0  sg13g2_buf_1
+xbp2    ap2      low_in   vdd 0  sg13g2_buf_1
+xbp1    ap1      low_in   vdd 0  sg13g2_buf_1
+xbp0    ap0      low_in   vdd 0  sg13g2_buf_1
+xbn6    an6      low_in   vdd 0  sg13g2_buf_1
+xbn5    an5      low_in   vdd 0  sg13g2_buf_1
+xbn4    an4      low_in   vdd 0  sg13g2_buf_1
+xbn3    an3      low_in   vdd 0  sg13g2_buf_1
+xbn2    an2      low_in   vdd 0  sg13g2_buf_1
+xbn1    an1      low_in   vdd 0  sg13g2_buf_1
+xbn0    an0      low_in   vdd 0  sg13g2_buf_1
+
+* ---- converter analog path ---------------------------------------------------
+xswp    vinp topp samp sampb vdd 0  sar_tgsw
+xswn    vinn topn samp sampb vdd 0  sar_tgsw
+
+xdrvp   ap6 ap5 ap4 ap3 ap2 ap1 ap0 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0  sar_drv
+xdrvn   an6 an5 an4 an3 an2 an1 an0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0  sar_drv
+
+xdac    topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0  sar_cdac
+
+* ---- comparator input --------------------------------------------------------
+* Stand-in for the sar_comp input capacitance, about 6 fF a side. Replace these
+* two with the comparator itself once it exists.
+xcmpp   topp 0  cap_cmim w=1.95e-6 l=1.95e-6 m=1
+xcmpn   topn 0  cap_cmim w=1.95e-6 l=1.95e-6 m=1
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(topp) v(topn) v(ap6) v(vinp_src) v(vinn_src) v(vref_src) v(vdd_src)
+tran 0.05n 500n 0 0.1n
+
+* ---- tracking ----------------------------------------------------------------
+let lsb8 = 2 * v(vref_src)[0] / 256
+meas tran track_p find v(topp) at=374.5n
+meas tran track_n find v(topn) at=374.5n
+meas tran in_p    find v(vinp_src) at=374.5n
+meas tran in_n    find v(vinn_src) at=374.5n
+let track_worst = max(abs(track_p - in_p), abs(track_n - in_n))
+let track_error_lsb8 = track_worst / lsb8
+echo track_error_lsb8 = $&track_error_lsb8
+
+* ---- MSB step ----------------------------------------------------------------
+meas tran top_before find v(topp) at=437n
+meas tran top_final  find v(topp) at=500n
+let msb_step_mv = (top_before - top_final) * 1000
+let gain_error_pct = ((top_before - top_final) / (v(vref_src)[0] * 64 / 128) - 1) * 100
+echo msb_step_mv = $&msb_step_mv
+echo gain_error_pct = $&gain_error_pct
+
+* ---- bit 6 settling ----------------------------------------------------------
+* The last time the top plate is outside 0.1 LSB8 of its final value, counted
+* from the driver input's edge.
+let t_edge = 0
+let half_vdd = v(vdd_src)[0] / 2
+meas tran t_edge when v(ap6)=$&half_vdd rise=1 from=430n
+let error = abs(v(topp) - top_final)
+let outside = (error gt 0.1 * lsb8) * time
+let t_last = vecmax(outside)
+if t_edge > 437n
+  let settle_ns = (t_last - t_edge) * 1e9
+  echo settle_ns = $&settle_ns
+else
+  echo bit 6 driver input edge not found
+end
+.endc
+
+.end

@@ -1,0 +1,99 @@
+dabsar conversion of six static inputs, logic through d_cosim
+* ------------------------------------------------------------------------------
+* conversion.sp  whole converter at the six code centres
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vref=0.9
+.param clk_th=0.5
+.param tclk=62.5n tconv=1u vcm=0.5
+.param v1=0.79805 v2=0.40430 v3=0.10195 v4=-0.10195 v5=-0.40430 v6=-0.79805
+
+.include ../spice/sar_analog.spice
+
+* ---- supplies and reference --------------------------------------------------
+vsupply   vdd_src  0  {vdd}
+rsupply   vdd_src  vdd  1
+vreference vref_src 0 {vref}
+rreference vref_src vref 10
+creference vref 0 100p
+
+* ---- clock and reset ---------------------------------------------------------
+* first rising edge at one period; reset is released before it
+vclock    clk_src 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
+rclock    clk_src clk 50
+* rst_n starts high, so the asynchronous reset sees a falling edge
+vreset    rst_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 30n 0 31n {vdd})
+rreset    rst_src rst_n 50
+
+* ---- inputs: one level a conversion, changed as tracking starts --------------
+vinp inp_src 0 pwl(0 {vcm+v1/2} {1*tconv+5n} {vcm+v1/2} {1*tconv+10n} {vcm+v2/2}
++ {2*tconv+5n} {vcm+v2/2} {2*tconv+10n} {vcm+v3/2} {3*tconv+5n} {vcm+v3/2} {3*tconv+10n} {vcm+v4/2}
++ {4*tconv+5n} {vcm+v4/2} {4*tconv+10n} {vcm+v5/2} {5*tconv+5n} {vcm+v5/2} {5*tconv+10n} {vcm+v6/2})
+vinn inn_src 0 pwl(0 {vcm-v1/2} {1*tconv+5n} {vcm-v1/2} {1*tconv+10n} {vcm-v2/2}
++ {2*tconv+5n} {vcm-v2/2} {2*tconv+10n} {vcm-v3/2} {3*tconv+5n} {vcm-v3/2} {3*tconv+10n} {vcm-v4/2}
++ {4*tconv+5n} {vcm-v4/2} {4*tconv+10n} {vcm-v5/2} {5*tconv+5n} {vcm-v5/2} {5*tconv+10n} {vcm-v6/2})
+rinp inp_src vinp 1k
+rinn inn_src vinn 1k
+
+* ---- converter ---------------------------------------------------------------
+xdut vinp vinn vref clk samp cmpen quiet dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec vdd 0 sar_analog
+
+* ---- logic ---------------------------------------------------------------------
+* The clock threshold is a parameter: the codes must not move between 0.3 and 0.7 of vdd.
+aclock  [clk]        [clk_d]  clock_bridge
+abridge [rst_n dec]  [rst_d dec_d] logic_bridge
+.model clock_bridge adc_bridge(in_low={clk_th*vdd} in_high={clk_th*vdd} rise_delay=10p fall_delay=10p)
+.model logic_bridge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+
+* d_cosim maps the first node of each list to the most significant bit
+acontrol [dec_d rst_d clk_d]
++ [valid_d c7 c6 c5 c4 c3 c2 c1 c0 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
++  dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d quiet_d cmpen_d samp_d] sar_logic
+.model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=10p
+
+adrive [samp_d cmpen_d quiet_d dp0_d dp1_d dp2_d dp3_d dp4_d dp5_d dp6_d dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d]
++ [samp cmpen quiet dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6] drive_bridge
+.model drive_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
+
+* ---- word readout --------------------------------------------------------------
+* bench-side only: the bits are summed into two code voltages for the measures
+aword [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 c0 c1 c2 c3 c4 c5 c6 c7 valid_d]
++ [wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 valid] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n)
+bcode10 code10 0 v = v(wa0) + 2*v(wa1) + 4*v(wa2) + 8*v(wa3) + 16*v(wa4) + 32*v(wa5)
++ + 64*v(wa6) + 128*v(wa7) + 256*v(wa8) + 512*v(wa9)
+bcode8  code8  0 v = v(ca0) + 2*v(ca1) + 4*v(ca2) + 8*v(ca3) + 16*v(ca4) + 32*v(ca5)
++ + 64*v(ca6) + 128*v(ca7)
+bresidue residue 0 v = v(xdut.topp) - v(xdut.topn)
+binput   vdiff   0 v = v(inp_src) - v(inn_src)
+
+.control
+* The run starts from zero state with uic: the floating top plates and the
+* bistable latch leave no unique operating point, and reset brings the logic up.
+save code8 code10 valid residue vdiff
+tran 0.2n 6.1u uic
+
+* word k is held for the period after the edge at k*tconv;
+* decision 8 is made as the clock falls in cycle 11 of its conversion
+let level = 1
+repeat 6
+  let t_word     = level * 1u + 31n
+  let t_decision = ((level - 1) * 16 + 12) * 62.5n + 30n
+  meas tran valid_at   find v(valid)   at = $&t_word
+  meas tran code8_at   find v(code8)   at = $&t_word
+  meas tran code10_at  find v(code10)  at = $&t_word
+  meas tran residue_at find v(residue) at = $&t_decision
+  meas tran vin_now    find v(vdiff)   at = $&t_decision
+  if valid_at < 0.5
+    echo error: valid is low as word $&level is read
+  end
+  let residue_mv = residue_at * 1000
+  echo vin_$&level = $&vin_now
+  echo code8_$&level = $&code8_at
+  echo code10_$&level = $&code10_at
+  echo residue_{$&level}_mv = $&residue_mv
+  let level = level + 1
+end
+.endc
+.end

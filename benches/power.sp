@@ -1,0 +1,74 @@
+dabsar power at 1 MS/s, synthesised logic on transistors
+* ------------------------------------------------------------------------------
+* power.sp  supply and reference power over two conversions
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vref=0.9
+.param tclk=62.5n tconv=1u vcm=0.5 vdiff=0.10195
+
+.include ../spice/dabsar.spice
+.csparam vdd_now={vdd} vref_now={vref}
+
+* ---- supplies and reference --------------------------------------------------
+vsupply    vdd_src  0 {vdd}
+rsupply    vdd_src  vdd  1
+vreference vref_src 0 {vref}
+rreference vref_src vref 10
+creference vref 0 100p
+
+* ---- clock, reset and input --------------------------------------------------
+vclock clk_src 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
+rclock clk_src clk 50
+* rst_n starts high, so the asynchronous reset sees a falling edge
+vreset rst_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 30n 0 31n {vdd})
+rreset rst_src rst_n 50
+vinp   inp_src 0 {vcm+vdiff/2}
+vinn   inn_src 0 {vcm-vdiff/2}
+rinp   inp_src vinp 1k
+rinn   inn_src vinn 1k
+
+* ---- converter with output load ----------------------------------------------
+xdut vinp vinn vref clk rst_n
++ c10_9 c10_8 c10_7 c10_6 c10_5 c10_4 c10_3 c10_2 c10_1 c10_0
++ c8_7 c8_6 c8_5 c8_4 c8_3 c8_2 c8_1 c8_0 valid vdd 0 dabsar
+
+* each output drives one kit-cell input, as in the sensor chip's readout
+xload10_9 l10_9 c10_9 vdd 0 sg13g2_buf_1
+xload10_8 l10_8 c10_8 vdd 0 sg13g2_buf_1
+xload10_7 l10_7 c10_7 vdd 0 sg13g2_buf_1
+xload10_6 l10_6 c10_6 vdd 0 sg13g2_buf_1
+xload10_5 l10_5 c10_5 vdd 0 sg13g2_buf_1
+xload10_4 l10_4 c10_4 vdd 0 sg13g2_buf_1
+xload10_3 l10_3 c10_3 vdd 0 sg13g2_buf_1
+xload10_2 l10_2 c10_2 vdd 0 sg13g2_buf_1
+xload10_1 l10_1 c10_1 vdd 0 sg13g2_buf_1
+xload10_0 l10_0 c10_0 vdd 0 sg13g2_buf_1
+xload8_7  l8_7  c8_7  vdd 0 sg13g2_buf_1
+xload8_6  l8_6  c8_6  vdd 0 sg13g2_buf_1
+xload8_5  l8_5  c8_5  vdd 0 sg13g2_buf_1
+xload8_4  l8_4  c8_4  vdd 0 sg13g2_buf_1
+xload8_3  l8_3  c8_3  vdd 0 sg13g2_buf_1
+xload8_2  l8_2  c8_2  vdd 0 sg13g2_buf_1
+xload8_1  l8_1  c8_1  vdd 0 sg13g2_buf_1
+xload8_0  l8_0  c8_0  vdd 0 sg13g2_buf_1
+xloadv    lv    valid vdd 0 sg13g2_buf_1
+
+.control
+* The run starts from zero state with uic: the floating top plates and the
+* bistable latch leave no unique operating point, and reset brings the logic up.
+save i(vsupply) i(vreference) valid c8_7 c8_0
+tran 0.2n 3.05u uic
+
+* the first conversion settles the state after reset; the next two are averaged
+meas tran supply_q   integ i(vsupply)    from=1u to=3u
+meas tran reference_q integ i(vreference) from=1u to=3u
+meas tran valid_high find v(valid) at=3.031u
+let power_vdd_uw  = -supply_q * vdd_now / 2u * 1e6
+let power_vref_uw = -reference_q * vref_now / 2u * 1e6
+let power_uw      = power_vdd_uw + power_vref_uw
+if valid_high < vdd_now / 2
+  echo error: no valid word at the end of the third conversion
+end
+print power_uw power_vdd_uw power_vref_uw
+.endc
+.end

@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# measure.py  conversion figures from a bench log
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FULL_SCALE = 0.9                   # V, differential, either sign
+LSB8       = 2 * FULL_SCALE / 256  # V
+LSB10      = 2 * FULL_SCALE / 1024 # V
+LEVELS     = 6
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- ideal transfer ----------------------------------------------------------
+
+def ideal_code8(volts):
+    code = math.floor((volts + FULL_SCALE) / LSB8)
+    return min(max(code, 0), 255)
+
+
+def ideal_code10(volts):
+    code = math.floor((volts + FULL_SCALE) / LSB10)
+    return min(max(code, 0), 1023)
+
+
+def code_errors(codes, volts):
+    """Code minus ideal code at each level, less the mean of those errors."""
+    if not codes or len(codes) != len(volts):
+        raise MeasureError(f"{len(codes)} codes for {len(volts)} levels")
+    raw = [code - ideal for code, ideal in zip(codes, map(ideal_code8, volts))]
+    mean = sum(raw) / len(raw)
+    return [error - mean for error in raw]
+
+
+def code_error_max(codes, volts):
+    return max(abs(error) for error in code_errors(codes, volts))
+
+
+def word_error_max(words, volts):
+    """The same for the 10-bit word, in LSB10, against the centre of each 8-bit code."""
+    centres = [4 * ideal_code8(v) + 2 for v in volts]
+    raw = [word - centre for word, centre in zip(words, centres)]
+    mean = sum(raw) / len(raw)
+    return max(abs(error - mean) for error in raw)
+
+
+# ---- bench log ---------------------------------------------------------------
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = match[2]
+    return figures
+
+
+def read_levels(text, count=LEVELS):
+    """(volts, code8, code10, residue_mv) lists from the lines vin_K, code8_K, code10_K, residue_K_mv."""
+    figures = read_figures(text)
+    columns = {"vin": [], "code8": [], "code10": [], "residue": []}
+    for level in range(1, count + 1):
+        for column in columns:
+            name = f"residue_{level}_mv" if column == "residue" else f"{column}_{level}"
+            if name not in figures:
+                raise MeasureError(f"the log has no line '{name} = number'")
+            try:
+                value = float(figures[name])
+            except ValueError:
+                raise MeasureError(f"{name} = {figures[name]} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+            columns[column].append(value)
+    for column in ("code8", "code10"):
+        for level, value in enumerate(columns[column], 1):
+            if abs(value - round(value)) > 0.01:
+                raise MeasureError(f"{column}_{level} = {value} is not a whole code: a bit was read mid-transition")
+    return (columns["vin"], [round(v) for v in columns["code8"]], [round(v) for v in columns["code10"]],
+            columns["residue"])
+
+
+def conversion(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    volts, codes, words, _ = read_levels(log.read_text(errors="replace"))
+    print(f"code_error_max_lsb = {code_error_max(codes, volts):.4f}")
+    print(f"word_error_max_lsb10 = {word_error_max(words, volts):.4f}")
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv):
+    if len(argv) < 1 or argv[0] != "conversion":
+        print("usage: python3 -m dabsar.measure conversion [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("error: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        conversion(folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,119 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  faults found in the plan, with their fixes
+.. ------------------------------------------------------------------------------
+
+=========================
+dabsar plan design review
+=========================
+
+1. Result
+=========
+
+The plan was reviewed before any design work by reading and hand calculation, with
+no circuit simulated. Every fault below was shown with a concrete failing case. The
+table gives each case, its severity, the fix taken into the plan and the bench or run
+that covers it. A case whose bench is not built yet is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Top-plate sampling turns the top-plate parasitic into gain error
+       (113.8 Cp/128 Cu LSB8 at 0.8 V). With Cp at 10 % of the array,
+       +0.8 V reads 253 in place of 241, and removing the mean code error
+       does not help because the six levels are symmetric.
+     - blocks the code rows
+     - No dummy unit. Cu is sized so that the array with Cp is 128 Cu
+       within 0.5 %.
+     - cdac bench (gain_error_pct); conversion at +-0.79805 V
+   * - 2
+     - One noise level for every decision leaves a window of 0.30 to 0.45
+       LSB8 for both ENOB rows, while a switched-tail StrongARM moves its
+       noise 1.6 to 2.2 times from ss_cold to ff_hot.
+     - blocks enob or enob_gain
+     - Two modes: quiet for decisions 1 to 7, noisy for decision 8 and the
+       repeats. A charge-limited tail makes the noise follow a fixed charge.
+     - comp_noise at tt, ss_cold and ff_hot; the model is pending
+   * - 3
+     - A PMOS StrongARM rests with both outputs low, so a NAND latch sits in
+       its forbidden state through reset and a late clock reads every
+       decision as 1.
+     - blocks the code rows
+     - NOR SR latch, DEC moves only while CLK is low.
+     - comp_memory (q_mid_reset_v); conversion with the clock bridge at
+       0.3 and 0.7 of VDD
+   * - 4
+     - At 0.60 V input common mode the PMOS pair has too little overdrive
+       for decision 1 at ss_cold, and the sampling gate is weak at mid-rail.
+     - blocks codes at ss_cold
+     - Input common mode 0.50 V, falling to 0.05 V. The gate is sized for
+       tracking at ss_cold mid-rail.
+     - comp_delay at both common modes; conversion at ss_cold
+   * - 5
+     - Noise injected at the converter input freezes when the switch opens,
+       so the repeats see the same sample as bit 8 and only dither is shown.
+     - the technique is never shown on transistors
+     - A comp_repeat bench with a fresh seeded noise sample each period;
+       sr_demo stays as the input-dither demonstration.
+     - pending (comp_repeat, sr_demo)
+   * - 6
+     - Memory, kickback and leakage had budgets but no bench and no model
+       term. 1.4 mV of memory drops the gain to 0.48 bit with CI green.
+     - the technique can fail with CI green
+     - comp_memory and drift benches, and model terms for both.
+     - comp_memory (memory_mv); drift and the model are pending
+   * - 7
+     - Top-plate leakage was budgeted at 1.32 V, but the off PMOS switch
+       leaks most at ff, 85 C and 1.08 V.
+     - costs margin
+     - Budget at ff, 85 C, 1.08 V inside the drift budget.
+     - pending (drift bench at that crossing)
+   * - 8
+     - The first ENOB budget lines could not both hold at the edges of the
+       first noise window.
+     - costs margin
+     - Budgets recomputed for the two-mode comparator.
+     - pending (the model at every corner)
+   * - 9
+     - Drivers built from unit inverters made CI need 60 to 170 CPU minutes.
+     - costs CI time
+     - One driver cell a side, each inverter sized for its bit; circuit
+       faults aimed at the comparator benches.
+     - CI wall time, printed by .ci/run
+   * - 10
+     - Levels 0.1 to 0.2 LSB8 from a transition flip with 0.2 % of gain
+       error, and identical codes over the mismatch samples cannot show
+       that mismatch acts.
+     - blocks model_match and codes_mismatch
+     - Levels at code centres; the conversion also prints the residue at
+       decision 8.
+     - conversion at tt and with mismatch
+   * - 11
+     - The logic needs 36 to 50 flip-flops, which breaks its first 30 uW
+       share.
+     - costs margin on power
+     - Logic budget 35 uW, total 45 uW, output register clock-gated.
+     - power bench at tt
+   * - 12
+     - The model took its mode offsets from benches without mismatch, so
+       the offset change between the modes and along the common-mode path
+       read zero. With 0.40 LSB8 of noise and 3.5 mV between the mode
+       thresholds the gain falls from 0.58 to about 0.46 bit.
+     - blocks enob and enob_gain
+     - The model takes the thresholds of both modes at both common modes
+       from fixed-seed mismatch samples and reports the worst sample.
+     - pending (the model)
+   * - 13
+     - Decision time, supply step and the corner codes were judged on the
+       schematic comparator. A routing difference of 3 % on a few fF of
+       integration node can move the supply step from 1 mV to 2.5 mV.
+     - blocks decision_time, supply_step and codes on silicon
+     - conversion, comp_delay, comp_psr and the model's parameter runs
+       load the extracted sar_comp once it is drawn.
+     - pending (sar_comp layout)

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# netlist_spice.py  Yosys JSON netlist to a kit-cell SPICE subcircuit
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+
+SUPPLIES = ("VDD", "VSS")
+CONSTANTS = {"0": "VSS", "1": "VDD"}
+
+
+def fail(message):
+    sys.exit(f"netlist_spice: {message}")
+
+
+def kit_pin_orders(path):
+    orders = {}
+    with open(path) as spice:
+        for line in spice:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt":
+                orders[fields[1]] = fields[2:]
+    return orders
+
+
+def port_nets(ports):
+    # A bus bit is named by its index, with an underscore after a name that
+    # ends in a digit (dp6, code10_9). Bits are listed MSB first.
+    names, order = {}, []
+    for name, port in ports.items():
+        bits = port["bits"]
+        for position, bit in reversed(list(enumerate(bits))):
+            if bit in CONSTANTS or bit in ("x", "z"):
+                fail(f"port {name} bit {position} is tied to {bit}")
+            separator = "_" if name[-1].isdigit() else ""
+            net = name if len(bits) == 1 else f"{name}{separator}{position}"
+            if bit in names:
+                fail(f"ports {names[bit]} and {net} share one net")
+            names[bit] = net
+            order.append(net)
+    return names, order
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a Yosys JSON netlist of kit cells as SPICE.")
+    parser.add_argument("json", help="netlist from Yosys write_json")
+    parser.add_argument("spice", help="SPICE file to write")
+    parser.add_argument("--top", default="sar_ctrl")
+    parser.add_argument("--cells", default=os.path.join(
+        os.environ.get("PDK_ROOT", "/opt/pdk"),
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
+    args = parser.parse_args()
+
+    with open(args.json) as source:
+        modules = json.load(source)["modules"]
+    if args.top not in modules:
+        fail(f"module {args.top} is not in {args.json}")
+    top = modules[args.top]
+    orders = kit_pin_orders(args.cells)
+
+    # ---- nets ----------------------------------------------------------------
+    names, port_order = port_nets(top["ports"])
+    driven = {bit: f"input {names[bit]}" for port in top["ports"].values()
+              if port["direction"] == "input" for bit in port["bits"]}
+
+    def net(bit):
+        if bit in CONSTANTS:
+            return CONSTANTS[bit]
+        if bit in ("x", "z"):
+            return None
+        return names.setdefault(bit, f"n{bit}")
+
+    # ---- instances -----------------------------------------------------------
+    lines, loads = [], []
+    for index, (name, cell) in enumerate(top["cells"].items(), start=1):
+        kind = cell["type"]
+        if kind not in orders:
+            fail(f"cell {name} of type {kind} is not in {args.cells}")
+        library = modules.get(kind, {}).get("ports", {})
+        connections = cell["connections"]
+        nodes = []
+        for pin in orders[kind]:
+            if pin in SUPPLIES:
+                nodes.append(pin)
+                continue
+            direction = library.get(pin, {}).get("direction") \
+                or cell.get("port_directions", {}).get(pin)
+            bits = connections.get(pin, [])
+            if len(bits) > 1:
+                fail(f"pin {pin} of {name} ({kind}) is {len(bits)} bits wide")
+            node = net(bits[0]) if bits else None
+            if direction == "output":
+                if node is None:
+                    node = f"open{index}_{pin.lower()}"
+                elif bits[0] in driven:
+                    fail(f"net {node} is driven by {driven[bits[0]]} and by {name}")
+                elif bits[0] not in CONSTANTS:
+                    driven[bits[0]] = name
+            elif node is None:
+                fail(f"input pin {pin} of {name} ({kind}) is unconnected")
+            else:
+                loads.append((bits[0], pin, name, kind))
+            nodes.append(node)
+        extra = set(connections) - set(orders[kind])
+        if extra:
+            fail(f"pins {sorted(extra)} of {name} are not on the kit subcircuit {kind}")
+        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+
+    # ---- undriven nets -------------------------------------------------------
+    for bit, pin, name, kind in loads:
+        if bit not in CONSTANTS and bit not in driven:
+            fail(f"input pin {pin} of {name} ({kind}) sits on undriven net {net(bit)}")
+    for port in top["ports"].values():
+        if port["direction"] == "output":
+            for bit in port["bits"]:
+                if bit not in driven:
+                    fail(f"output {names[bit]} is not driven")
+
+    # ---- output --------------------------------------------------------------
+    header = [
+        f"* {os.path.basename(args.spice)} generated by scripts/netlist_spice.py"
+        f" from {args.json}",
+        f"* kit cells from sg13g2_stdcell.spice, {len(lines)} instances",
+        "",
+    ]
+    pins = port_order + list(SUPPLIES)
+    rows = [" ".join(pins[start:start + 12]) for start in range(0, len(pins), 12)]
+    subckt = [f".subckt {args.top} {rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+    with open(args.spice, "w") as target:
+        target.write("\n".join(header + subckt + lines + [f".ends {args.top}", ""]))
+    print(f"netlist_spice: wrote {args.spice}, {len(lines)} cells, {len(pins)} pins")
+
+
+if __name__ == "__main__":
+    main()

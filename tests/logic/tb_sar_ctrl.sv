@@ -1,0 +1,259 @@
+// ------------------------------------------------------------------------------
+// tb_sar_ctrl.sv  self-checking testbench of sar_ctrl
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_sar_ctrl;
+
+    localparam real PERIOD = 62.5;
+    localparam real DEC_DELAY = 5.0;
+    localparam real CHECK_DELAY = 2.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       dec = 1'b0;
+    logic       samp;
+    logic       cmpen;
+    logic       quiet;
+    logic [6:0] dp;
+    logic [6:0] dn;
+    logic [9:0] code10;
+    logic [7:0] code8;
+    logic       valid;
+
+    sar_ctrl dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .dec    (dec),
+        .samp   (samp),
+        .cmpen  (cmpen),
+        .quiet  (quiet),
+        .dp     (dp),
+        .dn     (dn),
+        .code10 (code10),
+        .code8  (code8),
+        .valid  (valid)
+    );
+
+    // Icarus 13 can return 1 from $isunknown on a concatenation of known nets,
+    // so the outputs are gathered into one vector for that test.
+    logic [35:0] outputs;
+
+    assign outputs = {samp, cmpen, quiet, dp, dn, code10, code8, valid};
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // ==========================================================================
+    // Results
+    // ==========================================================================
+
+    integer passed = 0;
+    integer failed = 0;
+    integer unknown_outputs = 0;
+
+    task automatic check(input logic ok, input string what);
+        if (ok === 1'b1) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    function automatic integer offset(input integer ones);
+        case (ones)
+            0:       offset = -3;
+            1:       offset = -1;
+            2:       offset = 0;
+            3:       offset = 1;
+            default: offset = 3;
+        endcase
+    endfunction
+
+    function automatic integer count(input logic [3:0] bits);
+        count = 0;
+        foreach (bits[i])
+            count += bits[i];
+    endfunction
+
+    // ==========================================================================
+    // Reference cycle count
+    // ==========================================================================
+
+    integer cycle;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) cycle <= 15;
+        else        cycle <= (cycle + 1) % 16;
+
+    // ==========================================================================
+    // Comparator model
+    // ==========================================================================
+
+    // The residue follows the bottom plates that the DUT itself switched, so a
+    // wrong bit order shows up as a wrong code. Input values are in LSB8 from
+    // code 0 and sit at code centres, so no decision is a tie.
+    real          vin = 0.0;
+    logic         forcing = 1'b0;
+    logic   [3:0] forced = 4'b0000;
+    logic  [11:1] decision;
+
+    function automatic real residue(input real value);
+        real sum;
+        sum = value - 128.0;
+        for (int bit_index = 0; bit_index < 7; bit_index++)
+            sum -= (2.0 ** bit_index) * ((dp[bit_index] ? 1.0 : 0.0) - (dn[bit_index] ? 1.0 : 0.0));
+        return sum;
+    endfunction
+
+    always @(negedge clk)
+        if (rst_n && cmpen === 1'b1 && cycle >= 4 && cycle <= 14) begin
+            logic result;
+            integer index;
+            index  = cycle - 3;
+            result = residue(vin) > 0.0;
+            if (forcing && cycle >= 11)
+                result = forced[14 - cycle];
+            decision[index] = result;
+            #(DEC_DELAY) dec = result;
+        end
+
+    // ==========================================================================
+    // Timing against the cycle table
+    // ==========================================================================
+
+    integer     timing_errors = 0;
+    integer     word_edges = 0;
+    integer     plate_edges = 0;
+    logic [9:0] held_code10 = '0;
+    logic [7:0] held_code8 = '0;
+
+    always @(posedge dut.word_clk) word_edges++;
+    always @(posedge dut.plate_clk) plate_edges++;
+
+    always @(posedge clk) begin
+        logic [6:0] decided;
+        logic       samp_expected;
+        logic       cmpen_expected;
+        logic       quiet_expected;
+        #(CHECK_DELAY);
+        if (rst_n) begin
+            samp_expected  = cycle == 15 || cycle <= 3;
+            cmpen_expected = cycle >= 4 && cycle <= 14;
+            quiet_expected = cycle >= 4 && cycle <= 10;
+            if (cycle >= 5 && cycle <= 11)
+                decided = 7'b1111111 << (11 - cycle);
+            else if (cycle >= 12 && cycle <= 14)
+                decided = 7'b1111111;
+            else
+                decided = 7'b0000000;
+
+            if ($isunknown(outputs))
+                unknown_outputs++;
+            if (samp !== samp_expected || cmpen !== cmpen_expected || quiet !== quiet_expected
+                    || valid !== (cycle == 15) || (dp | dn) !== decided || (dp & dn) !== 7'b0
+                    || (cycle != 15 && (code10 !== held_code10 || code8 !== held_code8))) begin
+                if (timing_errors < 4)
+                    $display("cycle %0d: samp %b cmpen %b quiet %b valid %b dp %b dn %b",
+                             cycle, samp, cmpen, quiet, valid, dp, dn);
+                timing_errors++;
+            end
+        end
+        held_code10 = code10;
+        held_code8  = code8;
+    end
+
+    // ==========================================================================
+    // Conversion and its checks
+    // ==========================================================================
+
+    task automatic convert(input real value, input logic use_pattern, input logic [3:0] pattern);
+        integer m;
+        integer ones;
+        integer ideal;
+        vin           = value;
+        forcing       = use_pattern;
+        forced        = pattern;
+        timing_errors = 0;
+        word_edges    = 0;
+        plate_edges   = 0;
+        @(posedge valid);
+        #(CHECK_DELAY);
+
+        m     = decision[1] * 64 + decision[2] * 32 + decision[3] * 16 + decision[4] * 8
+              + decision[5] * 4 + decision[6] * 2 + decision[7];
+        ones  = count(decision[11:8]);
+        ideal = $rtoi(value);
+        check(code8 === 8'(2 * m + decision[8]),
+              $sformatf("code8 %0d for decisions giving %0d", code8, 2 * m + decision[8]));
+        check(code10 === 10'(8 * m + 4 + offset(ones)),
+              $sformatf("code10 %0d, expected %0d (n = %0d)", code10, 8 * m + 4 + offset(ones), ones));
+        check(m == ideal / 2, $sformatf("search gave m = %0d for input %0.1f", m, value));
+        if (!use_pattern)
+            check(code8 === 8'(ideal), $sformatf("code8 %0d for input %0.1f", code8, value));
+        check(timing_errors == 0, $sformatf("%0d cycles off the table", timing_errors));
+        check(word_edges == 1, $sformatf("%0d edges of the word clock", word_edges));
+        check(plate_edges == 8, $sformatf("%0d edges of the plate clock", plate_edges));
+    endtask
+
+    // ==========================================================================
+    // Sequence
+    // ==========================================================================
+
+    real         ideal_inputs[8] = '{0.5, 255.5, 127.5, 128.5, 179.5, 64.5, 200.5, 13.5};
+    logic  [3:0] patterns[11] = '{4'b0000, 4'b1000, 4'b0001, 4'b1010, 4'b0011, 4'b0110,
+                                  4'b1101, 4'b0111, 4'b1011, 4'b1111, 4'b0100};
+    integer      n_seen[5] = '{0, 0, 0, 0, 0};
+
+    initial begin
+        // ---- reset -------------------------------------------------------------
+        // rst_n starts unknown and falls at 1 ns, so the asynchronous resets see
+        // an edge, as they would at power-up.
+        #1 rst_n = 1'b0;
+        #(PERIOD * 2.3);
+        check(!$isunknown(outputs),
+              $sformatf("outputs %b %b %b %b %b %b %b %b in reset",
+                        samp, cmpen, quiet, dp, dn, code10, code8, valid));
+        check(outputs === {3'b100, 33'b0}, "reset values");
+        @(negedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+
+        // ---- ideal comparator --------------------------------------------------
+        foreach (ideal_inputs[i])
+            convert(ideal_inputs[i], 1'b0, 4'b0000);
+
+        // ---- forced repeat patterns --------------------------------------------
+        foreach (patterns[i]) begin
+            convert(100.5 + 2 * i, 1'b1, patterns[i]);
+            n_seen[count(patterns[i])]++;
+        end
+        foreach (n_seen[n])
+            check(n_seen[n] > 0, $sformatf("no pattern with n = %0d", n));
+
+        // ---- reset in mid-conversion -------------------------------------------
+        wait (cycle == 8);
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1;
+        check(outputs === {3'b100, 33'b0},
+              $sformatf("outputs %b %b %b %b %b %0d %0d %b after a reset in cycle 8",
+                        samp, cmpen, quiet, dp, dn, code10, code8, valid));
+        #(PERIOD * 2);
+        @(negedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+        convert(42.5, 1'b0, 4'b0000);
+
+        check(unknown_outputs == 0, $sformatf("%0d checks saw unknown outputs", unknown_outputs));
+        $display("unknown outputs after reset: %0d", unknown_outputs);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+    initial begin
+        #(PERIOD * 16 * 40);
+        check(1'b0, "watchdog expired");
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+endmodule
