@@ -18,7 +18,7 @@ CONFIG       := signoff/dabsar.toml
 STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL          := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlist cosim synth logic typical corners test clean
+.PHONY: all netlist cosim synth logic typical clock-threshold corners test clean
 
 all: netlist cosim synth
 
@@ -56,6 +56,37 @@ logic: rtl/sar_ctrl.sv tests/logic/tb_sar_ctrl.sv
 	iverilog -g2012 -o build/logic/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	vvp -n build/logic/tb_sar_ctrl.vvp | tee build/logic/tb_sar_ctrl.log
 	tail -n 1 build/logic/tb_sar_ctrl.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+# ---- benches ------------------------------------------------------------------
+CONVERSION_LOG := build/signoff/dabsar.sim.conversion/spec/conversion/tt/run.log
+
+typical: netlist cosim
+	signoff sim $(CONFIG) conversion --corner tt --samples 0
+	$(PYTHON) -m dabsar.measure table $(CONVERSION_LOG)
+
+# The logic samples DEC on the rising clock, so the codes must not depend on
+# where the bridge puts that edge.
+clock-threshold: netlist cosim
+	for threshold in 0.3 0.7; do \
+	  signoff sim $(CONFIG) conversion --corner tt --samples 0 --at clk_th=$$threshold || exit 1; \
+	  $(PYTHON) -m dabsar.measure table build/signoff/dabsar.sim.conversion/spec/conversion/tt_clk_th_$$threshold/run.log \
+	    > build/clock_threshold_$$threshold.txt || exit 1; \
+	done
+	diff build/clock_threshold_0.3.txt build/clock_threshold_0.7.txt && echo "codes equal at 0.3 and 0.7 of vdd"
+
+CORNER_BENCHES := conversion cdac comp_noise comp_delay comp_psr comp_memory
+
+corners: netlist cosim
+	-signoff sim $(CONFIG) $(CORNER_BENCHES) --corner tt,ss_cold,ff_hot
+
+# ---- sign-off and tests --------------------------------------------------------
+test: all logic
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(PYTHON) -m pytest -q || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -60,10 +60,11 @@ xdrvn   an6 an5 an4 an3 an2 an1 an0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0  sar_drv
 xdac    topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0  sar_cdac
 
 * ---- comparator input --------------------------------------------------------
-* Stand-in for the sar_comp input capacitance, about 6 fF a side. Replace these
-* two with the comparator itself once it exists.
-xcmpp   topp 0  cap_cmim w=1.95e-6 l=1.95e-6 m=1
-xcmpn   topn 0  cap_cmim w=1.95e-6 l=1.95e-6 m=1
+* The comparator held in reset loads the top plates, as it does while the
+* CDAC settles.
+xcomp   vdd 0 topp topn q qb vdd 0  sar_comp
+xbq     qo  q   vdd 0  sg13g2_buf_1
+xbqb    qbo qb  vdd 0  sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 
@@ -103,7 +104,7 @@ if t_edge > 437n
   let settle_ns = (t_last - t_edge) * 1e9
   echo settle_ns = $&settle_ns
 else
-  echo bit 6 driver input edge not found
+  echo error: bit 6 driver input edge not found
 end
 .endc
 

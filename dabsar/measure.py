@@ -97,18 +97,31 @@ def conversion(folder):
     print(f"word_error_max_lsb10 = {word_error_max(words, volts):.4f}")
 
 
+def table(log):
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    volts, codes, words, residues = read_levels(log.read_text(errors="replace"))
+    print(f"{'vin (V)':>10} {'code8':>6} {'ideal':>6} {'code10':>7} {'residue (mV)':>13}")
+    for v, code, word, residue in zip(volts, codes, words, residues):
+        print(f"{v:>10.5f} {code:>6d} {ideal_code8(v):>6d} {word:>7d} {residue:>13.3f}")
+    print(f"code error after the mean: {code_error_max(codes, volts):.3f} LSB8")
+
+
 # ---- command line ------------------------------------------------------------
 
+COMMANDS = {"conversion": conversion, "table": table}
+
 def main(argv):
-    if len(argv) < 1 or argv[0] != "conversion":
-        print("usage: python3 -m dabsar.measure conversion [FOLDER]", file=sys.stderr)
+    if len(argv) < 1 or argv[0] not in COMMANDS:
+        print("usage: python3 -m dabsar.measure conversion [FOLDER] | table LOG", file=sys.stderr)
         return 2
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("error: no folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+    where = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "") if argv[0] == "conversion" else ""
+    if not where:
+        print("error: no folder or log given, and SIGNOFF_DIR is unset", file=sys.stderr)
         return 2
     try:
-        conversion(folder)
+        COMMANDS[argv[0]](where)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

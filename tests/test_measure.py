@@ -94,3 +94,10 @@ def test_command_line(tmp_path, capsys):
 def test_command_line_without_log_fails(tmp_path):
     assert measure.main(["conversion", str(tmp_path)]) == 1
     assert measure.main(["noise", str(tmp_path)]) == 2
+
+
+def test_table_lists_every_level(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log_text(IDEAL))
+    assert measure.main(["table", str(tmp_path / "run.log")]) == 0
+    out = capsys.readouterr().out
+    assert out.count("\n") == 8 and "  -0.79805     14     14      58" in out
