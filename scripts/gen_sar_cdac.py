@@ -10,14 +10,14 @@ from pathlib import Path
 # Re-size the array here and nowhere else. The side is chosen so that the top
 # plate's parasitic (CP_BUDGET_FF) equals one unit, which stands in for the
 # dummy unit: 127 Cu + Cp = 128 Cu.
-CU_SIDE_UM   = 3.29
+CU_SIDE_UM   = 2.72
 CAREA_FF_UM2 = 1.5
 CEDGE_FF_UM  = 0.04
 
 # ---- top-plate parasitic budget, fF a side -----------------------------------
 WIRE_FF       = 5.0
 SWITCH_FF     = 5.8                 # sar_tgsw off, from .ac at tt
-COMPARATOR_FF = 6.0
+COMPARATOR_FF = 0.7                 # sar_comp input, from the MSB step of the cdac bench at tt
 CP_BUDGET_FF  = WIRE_FF + SWITCH_FF + COMPARATOR_FF
 
 # ---- bottom-plate loads, fF --------------------------------------------------

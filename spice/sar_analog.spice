@@ -36,10 +36,10 @@ xcdac       topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sa
 
 * ---- comparator and clock gate -----------------------------------------------
 * CLKC = CLK or not CMPEN; CMPEN moves only while CLK is high, so no glitch
-xbuf_cmpen  cmpen  CMPEN  VDD VSS sg13g2_buf_1
-xbuf_quiet  quiet  QUIET  VDD VSS sg13g2_buf_1
-xgate       clkc   CLK    cmpen VDD VSS sg13g2_nand2b_1
-xcomp       clkc   quiet  topp topn q qb VDD VSS sar_comp
+xbuf_cmpen  cmpen_buf CMPEN VDD VSS sg13g2_buf_1
+xbuf_quiet  quiet_buf QUIET VDD VSS sg13g2_buf_1
+xgate       clkc   CLK    cmpen_buf VDD VSS sg13g2_nand2b_1
+xcomp       clkc   quiet_buf topp topn q qb VDD VSS sar_comp
 
 * QB carries a matching load, so the latch sees equal capacitance
 xbuf_dec    DEC    q      VDD VSS sg13g2_buf_1
