@@ -72,7 +72,11 @@ clock-threshold: netlist cosim
 	  $(PYTHON) -m dabsar.measure table build/signoff/dabsar.sim.conversion/spec/conversion/tt_clk_th_$$threshold/run.log \
 	    > build/clock_threshold_$$threshold.txt || exit 1; \
 	done
-	diff build/clock_threshold_0.3.txt build/clock_threshold_0.7.txt && echo "codes equal at 0.3 and 0.7 of vdd"
+	@# the codes must match; the residue is read at the bridge's clock edge, so it moves by microvolts
+	awk 'NR > 1 && NF == 5 {print $$1, $$2, $$4}' build/clock_threshold_0.3.txt > build/clock_threshold_0.3.codes
+	awk 'NR > 1 && NF == 5 {print $$1, $$2, $$4}' build/clock_threshold_0.7.txt > build/clock_threshold_0.7.codes
+	test $$(wc -l < build/clock_threshold_0.3.codes) -eq 6
+	diff build/clock_threshold_0.3.codes build/clock_threshold_0.7.codes && echo "codes equal at 0.3 and 0.7 of vdd"
 
 CORNER_BENCHES := conversion cdac comp_noise comp_delay comp_psr comp_memory
 

@@ -50,6 +50,76 @@ comparator benches at the typical corner, unless the note says otherwise.
        inverted clock.
      - The synthesis script legalises it to sg13g2_dllrq_1 with GATE_N on
        the clock.
+   * - The power bench read 306 uW, and DEC never changed.
+     - SPICE names are case-insensitive, so the buffered nets quiet and cmpen
+       inside sar_analog were the ports QUIET and CMPEN. Each buffer drove its
+       own input and fought the logic's output at mid-rail, and CLKC stayed
+       high, so the comparator never fired.
+     - The buffered nets are quiet_buf and cmpen_buf.
+   * - The power bench stopped with "timestep too small" on vdd at the first
+       decision.
+     - The 1 Ohm supply with no decoupling.
+     - 100 pF of board decoupling on VDD in the bench, as on VREF.
+   * - A comparator node qb merged with the port QB.
+     - SPICE names are case-insensitive.
+     - The quiet-mode cap nodes are cqa and cqb.
+   * - The comparator gave wrong decisions at 1 mV.
+     - The NOR latch's state loaded outp and outn unequally (memory).
+     - Two inverters on each side between the StrongARM outputs and the latch.
+   * - In quiet mode at 0.50 V common mode the comparator took 23 ns at tt and
+       never decided at ss_cold.
+     - The charge-limited tail ran out of headroom with the quiet caps on the
+       integration nodes.
+     - In quiet mode a PMOS (MQT) holds the tail at VDD, so the quiet mode is a
+       switched-tail StrongARM. The pair became 0.44u/0.3u with its well on
+       the source node. ss_cold now decides in 12.6 ns.
+   * - A larger pair (1u/0.5u) decided faster but cut the noise to 0.22 LSB8.
+     - Its drain capacitance adds to the integration nodes.
+     - The narrow pair was kept.
+   * - A smaller tail cap (54 fF) lowered the noise estimate in place of
+       raising it.
+     - The tail droops, the integration runs longer and the noise bandwidth
+       1/(2 t_int) narrows.
+     - The tail cap stays at 200 fF.
    * - A measure with a threshold of {vdd/2} found nothing in the cdac bench.
      - Braces are not expanded inside .control.
      - The threshold is taken from the supply node's own voltage.
+
+2. Supply step with mismatch
+============================
+
+The supply_step row (at most 2 mV for 100 mV, five fixed-seed samples) is missed. Three
+attempts were recorded. Each ran comp_psr with the row's five samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 24 24
+
+   * - Attempt
+     - Corner
+     - shift_mv over five samples
+     - Noisy-mode offsets
+   * - First cell: pair 0.4u/1u, charge-limited tail in both modes
+     - tt
+     - 1.16 to 2.78, two samples over
+     - -25 to +11 mV
+   * - Latch NMOS M5 and M6 from 0.5u/0.13u to 1u/0.4u (reverted: noise fell
+       to 0.311 LSB8 and the offsets grew)
+     - ss_cold
+     - 1.03 to 3.34, four samples over
+     - beyond +-32 mV in two samples
+   * - Quiet mode on a switched tail, pair 0.44u/0.3u with its well on the
+       source (the present cell)
+     - ss_cold
+     - 0.84 to 3.97, one sample over
+     - -30.2 to +30.7 mV
+
+The shift follows each sample's offset at about a tenth of it. The cause is the
+pre-gain of the input stage. For 2.8 mV rms of kT noise gm times t_int is only about
+2 fF times 1 V, so the pre-gain onto 1 to 2 fF integration nodes is about 2 and the
+latch's own offset is divided only by that. Larger latch devices add their capacitance to
+those nodes, so the product of their threshold spread and the node capacitance, and with
+it the offset, grows with their size. The same mechanism sets the offset change between
+the modes (up to 23 mV), because the two modes have pre-gains that differ by about four.
+The row stays pending until a form of the comparator separates the noise from the
+pre-gain.
