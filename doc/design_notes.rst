@@ -84,6 +84,18 @@ comparator benches at the typical corner, unless the note says otherwise.
    * - A measure with a threshold of {vdd/2} found nothing in the cdac bench.
      - Braces are not expanded inside .control.
      - The threshold is taken from the supply node's own voltage.
+   * - comp_psr read 3.97 mV for mismatch sample 4 at all three corners.
+     - The searches at the stepped supplies covered only +-4 mV around the
+       nominal threshold, so a larger shift was clipped to the window's edge.
+       The true shift at tt is 5.53 mV.
+     - The stepped searches cover +-16 mV, and a threshold that ends at a
+       window's edge withholds shift_mv with an error line.
+   * - codes_mismatch missed: samples 2 and 4 read 1.17 LSB8 at tt.
+     - In both samples every even code8 became odd (and in sample 1 every odd
+       one even): decision 8 runs in the noisy mode, whose offset differs from
+       the quiet mode's by more than half an LSB8, so bit 0 is set by the
+       offset change and not by the residue of about 3.5 mV.
+     - Open: it is the offset change of section 2 and is listed as pending.
 
 2. Supply step with mismatch
 ============================
@@ -110,8 +122,9 @@ attempts were recorded. Each ran comp_psr with the row's five samples.
      - beyond +-32 mV in two samples
    * - Quiet mode on a switched tail, pair 0.44u/0.3u with its well on the
        source (the present cell)
-     - ss_cold
-     - 0.84 to 3.97, one sample over
+     - ss_cold, and tt after the bench's window was widened
+     - 0.84 to 3.97 at ss_cold, read through the clipped +-4 mV window;
+       0.72 to 5.53 at tt with the full window, one sample over
      - -30.2 to +30.7 mV
 
 The shift follows each sample's offset at about a tenth of it. The cause is the

@@ -47,14 +47,18 @@ save q qb
 
 * One decision a run, from a reset that starts at the operating point. The
 * search at the nominal supply halves a +-64 mV window 12 times, to 31 uV. The
-* searches at the stepped supplies start from +-4 mV around it, so a shift that
-* large reads as 4 mV.
+* searches at the stepped supplies halve +-16 mV around it 10 times, to 31 uV.
+* A threshold that ends within two steps of its window's edge may lie outside
+* it, so the bench then prints no shift and says why.
+let clipped = 0
 """
 block = r"""
 * ---- {mode} mode, {sup} supply {bar}
 alterparam quiet={q}
 alterparam dvdd={dv}
 {window}
+let edge_low = $low
+let edge_high = $high
 repeat {steps}
   let middle = ($low+$high)/2
   alterparam vdiff=$&middle
@@ -69,6 +73,10 @@ repeat {steps}
   end
 end
 set thr_{mode}_{sup} = "$&middle"
+if min(middle - edge_low, edge_high - middle) < (edge_high - edge_low)/{halvings}
+  echo error: the {mode}-mode threshold at the {sup} supply lies at the edge of its search window
+  let clipped = 1
+end
 """
 tail = r"""
 * ---- report ------------------------------------------------------------------
@@ -83,7 +91,9 @@ let shift_quiet = max(abs(thr_quiet_up_mv-thr_quiet_nom_mv), abs(thr_quiet_down_
 let shift_mv = max(shift_noisy, shift_quiet)
 print thr_noisy_nom_mv thr_noisy_up_mv thr_noisy_down_mv
 print thr_quiet_nom_mv thr_quiet_up_mv thr_quiet_down_mv
-print shift_mv
+if clipped = 0
+  print shift_mv
+end
 .endc
 
 .end
@@ -94,9 +104,9 @@ for mode, q, sup, dv in cases:
     if sup == "nom":
         window, steps = "set low = -0.064\nset high = 0.064", 12
     else:
-        window, steps = (f"let low = $thr_{mode}_nom - 0.004\nset low = \"$&low\"\n"
-                         f"let high = $thr_{mode}_nom + 0.004\nset high = \"$&high\""), 8
+        window, steps = (f"let low = $thr_{mode}_nom - 0.016\nset low = \"$&low\"\n"
+                         f"let high = $thr_{mode}_nom + 0.016\nset high = \"$&high\""), 10
     out += block.format(mode=mode, q=q, sup=sup, dv=dv, bar="-" * (80 - len(title)),
-                        window=window, steps=steps)
+                        window=window, steps=steps, halvings=2 ** (steps - 1))
 out += tail
 open(sys.argv[1], "w").write(out)

@@ -25,7 +25,32 @@ section III).
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures are from the schematic: no cell is drawn yet, so none is extracted. The runs are
+named in the last column; "sign-off run" is `signoff run signoff/dabsar.toml` of 2026-12-24,
+whose verdict was SIGNOFF FAIL because codes_mismatch was not yet on the pending list and
+two rows on it had nothing under them; the list was corrected after that run. Rows not met are also on the pending list.
+
+| Row | Limit | Figure (schematic) | Status | Run |
+|---|---|---|---|---|
+| codes_typ, codes | at most 1 LSB8 after the mean | 0 LSB8 at tt, ss_cold and ff_hot | met | sign-off run |
+| code8 at the six code centres | 241, 185, 142, 113, 70, 14 | 241, 185, 142, 113, 70, 14 | met | sign-off run, tt |
+| code10 at the six code centres | one word each | 967, 743, 569, 455, 281, 57 | printed | sign-off run, tt |
+| residue at decision 8 | none | -4.77 to +4.77 mV | printed | sign-off run, tt |
+| codes_mismatch | at most 1 LSB8, five samples | 0.50 to 1.17 LSB8, samples 2 and 4 over | missed | sign-off run, tt |
+| comp_noise (noisy mode, .noise estimate) | 0.25 to 0.6 LSB8 | 0.333 ss_cold, 0.453 tt, 0.594 ff_hot | met | sign-off run |
+| comp_noise, ratio ff_hot to ss_cold | (budget 0.33 to 0.55 LSB8) | 1.78; the budget is missed at ff_hot | printed | sign-off run |
+| quiet-mode noise (.noise estimate) | (budget half the noisy mode) | 0.129 ss_cold, 0.197 tt, 0.326 ff_hot | budget missed at ff_hot | sign-off run |
+| decision_time | at most 25 ns at ss_cold | 12.59 ns | met | sign-off run |
+| supply_step | at most 2 mV, five samples | 0.72 to 5.53 mV at tt, sample 4 over | missed | `signoff sim signoff/dabsar.toml comp_psr --corner tt`, after the search window was widened |
+| power at 1 MS/s | at most 60 uW | 15.04 uW: VDD 14.24 uW, VREF 0.79 uW | met | sign-off run, tt |
+| codes with the CLK bridge at 0.3 and 0.7 of VDD | the same codes | the same codes | met | `make clock-threshold`, tt |
+| enob, enob_gain, model rows | see the specification | not measured: the model is not built | pending | none |
+| logic and flow rows | see the specification | not measured: the benches and the flow are not built | pending | none |
+
+The noisy mode's noise rises by 1.78 times from ss_cold to ff_hot, inside the row but not
+inside the 0.33 to 0.55 LSB8 budget. With mismatch, the offset of the noisy mode and its
+change from the quiet mode (4.4 to 21.8 mV at tt over the five samples) miss their 5 mV and
+1 mV budgets by far; this one cause sets the missed supply_step and codes_mismatch rows.
 
 ## 3. Use
 
