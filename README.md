@@ -41,7 +41,7 @@ two rows on it had nothing under them; the list was corrected after that run. Ro
 | comp_noise, ratio ff_hot to ss_cold | (budget 0.33 to 0.55 LSB8) | 1.78; the budget is missed at ff_hot | printed | sign-off run |
 | quiet-mode noise (.noise estimate) | (budget half the noisy mode) | 0.129 ss_cold, 0.197 tt, 0.326 ff_hot | budget missed at ff_hot | sign-off run |
 | decision_time | at most 25 ns at ss_cold | 12.59 ns | met | sign-off run |
-| supply_step | at most 2 mV, five samples | 0.72 to 5.53 mV at tt, sample 4 over | missed | `signoff sim signoff/dabsar.toml comp_psr --corner tt`, after the search window was widened |
+| supply_step | at most 2 mV, five samples | 0.59 to 5.53 mV over tt, ss_cold and ff_hot; sample 4 over at each corner (5.53 mV at tt) | missed | CI run of `.ci/run` on a clean clone, 2026-12-24, after the search window was widened |
 | power at 1 MS/s | at most 60 uW | 15.04 uW: VDD 14.24 uW, VREF 0.79 uW | met | sign-off run, tt |
 | codes with the CLK bridge at 0.3 and 0.7 of VDD | the same codes | the same codes | met | `make clock-threshold`, tt |
 | enob, enob_gain, model rows | see the specification | not measured: the model is not built | pending | none |
