@@ -28,7 +28,8 @@ section III).
 All figures are from the schematic: no cell is drawn yet, so none is extracted. The runs are
 named in the last column; "sign-off run" is `signoff run signoff/dabsar.toml` of 2026-12-24,
 whose verdict was SIGNOFF FAIL because codes_mismatch was not yet on the pending list and
-two rows on it had nothing under them; the list was corrected after that run. Rows not met are also on the pending list.
+two rows on it had nothing under them; the list was corrected after that run. The CI run of
+`.ci/run` on a clean clone that followed ended SIGNOFF OPEN in 992 s of wall time. Rows not met are also on the pending list.
 
 | Row | Limit | Figure (schematic) | Status | Run |
 |---|---|---|---|---|
