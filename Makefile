@@ -58,24 +58,24 @@ logic: rtl/sar_ctrl.sv tests/logic/tb_sar_ctrl.sv
 	tail -n 1 build/logic/tb_sar_ctrl.log | grep -q '^[0-9]* passed, 0 failed$$'
 
 # ---- benches ------------------------------------------------------------------
-CONVERSION_LOG := build/signoff/dabsar.sim.conversion/spec/conversion/tt/run.log
+CONVERSION_RUNS := build/signoff/dabsar.sim.conversion/spec/conversion
 
 typical: netlist cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
-	$(PYTHON) -m dabsar.measure table $(CONVERSION_LOG)
+	$(PYTHON) -m dabsar.measure table $(CONVERSION_RUNS)/tt/run.log
 
 # The logic samples DEC on the rising clock, so the codes must not depend on
 # where the bridge puts that edge.
 clock-threshold: netlist cosim
+	@# the codes must match; the residue is read at the bridge's clock edge, so it moves by microvolts
 	for threshold in 0.3 0.7; do \
 	  signoff sim $(CONFIG) conversion --corner tt --samples 0 --at clk_th=$$threshold || exit 1; \
-	  $(PYTHON) -m dabsar.measure table build/signoff/dabsar.sim.conversion/spec/conversion/tt_clk_th_$$threshold/run.log \
+	  $(PYTHON) -m dabsar.measure table $(CONVERSION_RUNS)/tt_clk_th_$$threshold/run.log \
 	    > build/clock_threshold_$$threshold.txt || exit 1; \
+	  awk 'NR > 1 && NF == 5 {print $$1, $$2, $$4}' build/clock_threshold_$$threshold.txt \
+	    > build/clock_threshold_$$threshold.codes; \
+	  test $$(wc -l < build/clock_threshold_$$threshold.codes) -eq 6 || exit 1; \
 	done
-	@# the codes must match; the residue is read at the bridge's clock edge, so it moves by microvolts
-	awk 'NR > 1 && NF == 5 {print $$1, $$2, $$4}' build/clock_threshold_0.3.txt > build/clock_threshold_0.3.codes
-	awk 'NR > 1 && NF == 5 {print $$1, $$2, $$4}' build/clock_threshold_0.7.txt > build/clock_threshold_0.7.codes
-	test $$(wc -l < build/clock_threshold_0.3.codes) -eq 6
 	diff build/clock_threshold_0.3.codes build/clock_threshold_0.7.codes && echo "codes equal at 0.3 and 0.7 of vdd"
 
 CORNER_BENCHES := conversion cdac comp_noise comp_delay comp_psr comp_memory

@@ -88,20 +88,22 @@ def read_levels(text, count=LEVELS):
             columns["residue"])
 
 
-def conversion(folder):
-    log = Path(folder) / "run.log"
+def read_log(log):
+    """read_levels of the file at log, which must exist."""
+    log = Path(log)
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
-    volts, codes, words, _ = read_levels(log.read_text(errors="replace"))
+    return read_levels(log.read_text(errors="replace"))
+
+
+def conversion(folder):
+    volts, codes, words, _ = read_log(Path(folder) / "run.log")
     print(f"code_error_max_lsb = {code_error_max(codes, volts):.4f}")
     print(f"word_error_max_lsb10 = {word_error_max(words, volts):.4f}")
 
 
 def table(log):
-    log = Path(log)
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    volts, codes, words, residues = read_levels(log.read_text(errors="replace"))
+    volts, codes, words, residues = read_log(log)
     print(f"{'vin (V)':>10} {'code8':>6} {'ideal':>6} {'code10':>7} {'residue (mV)':>13}")
     for v, code, word, residue in zip(volts, codes, words, residues):
         print(f"{v:>10.5f} {code:>6d} {ideal_code8(v):>6d} {word:>7d} {residue:>13.3f}")
@@ -116,7 +118,12 @@ def main(argv):
     if len(argv) < 1 or argv[0] not in COMMANDS:
         print("usage: python3 -m dabsar.measure conversion [FOLDER] | table LOG", file=sys.stderr)
         return 2
-    where = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "") if argv[0] == "conversion" else ""
+    if len(argv) > 1:
+        where = argv[1]
+    elif argv[0] == "conversion":
+        where = os.environ.get("SIGNOFF_DIR", "")
+    else:
+        where = ""
     if not where:
         print("error: no folder or log given, and SIGNOFF_DIR is unset", file=sys.stderr)
         return 2
