@@ -12,7 +12,7 @@ dabsar power at 1 MS/s, synthesised logic on transistors
 * ---- supplies and reference --------------------------------------------------
 vsupply    vdd_src  0 {vdd}
 rsupply    vdd_src  vdd  1
-* board and pad decoupling; without it the step at decision 1 stalls the solver on vdd
+* board and pad decoupling; without it the solver stalls on vdd at a clock edge
 csupply    vdd 0 100p
 vreference vref_src 0 {vref}
 rreference vref_src vref 10

@@ -10,8 +10,9 @@ dabsar design notes
 ===============
 
 Each failure met while the first circuit was brought up is kept here with its
-cause and its fix. The runs named are those of the conversion, cdac and
-comparator benches at the typical corner, unless the note says otherwise.
+cause and its fix. Every figure is from the schematic, as no cell is drawn yet. The
+runs named are those of the conversion, cdac and comparator benches at the typical
+corner, unless the note says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +57,8 @@ comparator benches at the typical corner, unless the note says otherwise.
        own input and fought the logic's output at mid-rail, and CLKC stayed
        high, so the comparator never fired.
      - The buffered nets are quiet_buf and cmpen_buf.
-   * - The power bench stopped with "timestep too small" on vdd at the first
-       decision.
+   * - The power bench stopped with "timestep too small" on vdd at a clock
+       edge (at 1.563 us in a rerun of 2026-12-24 without the decoupling).
      - The 1 Ohm supply with no decoupling.
      - 100 pF of board decoupling on VDD in the bench, as on VREF.
    * - A comparator node qb merged with the port QB.
@@ -90,6 +91,12 @@ comparator benches at the typical corner, unless the note says otherwise.
        The true shift at tt is 5.53 mV.
      - The stepped searches cover +-16 mV, and a threshold that ends at a
        window's edge withholds shift_mv with an error line.
+   * - make clock-threshold failed although the codes at 0.3 and 0.7 of VDD
+       were the same.
+     - It compared the whole tables, and the residue at decision 8 is read at
+       the bridge's clock edge, so it moved by a few microvolts.
+     - The target compares vin, code8 and code10 only, and checks that all
+       six levels are there.
    * - codes_mismatch missed: samples 2 and 4 read 1.17 LSB8 at tt.
      - In both samples every even code8 became odd (and in sample 1 every odd
        one even): decision 8 runs in the noisy mode, whose offset differs from
@@ -101,7 +108,7 @@ comparator benches at the typical corner, unless the note says otherwise.
 ============================
 
 The supply_step row (at most 2 mV for 100 mV, five fixed-seed samples) is missed. Three
-attempts were recorded. Each ran comp_psr with the row's five samples.
+attempts were recorded. Each ran comp_psr on the schematic with the row's five samples.
 
 .. list-table::
    :header-rows: 1

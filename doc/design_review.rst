@@ -109,7 +109,8 @@ that covers it. A case whose bench is not built yet is listed in signoff/pending
      - The model takes the thresholds of both modes at both common modes
        from fixed-seed mismatch samples and reports the worst sample.
      - comp_psr prints both modes' thresholds on five fixed-seed samples:
-       at tt and 0.05 V common mode they differ by 4.4 to 21.8 mV, and
+       at tt and 0.05 V common mode they differ by 4.4 to 21.8 mV (schematic,
+       ``signoff sim signoff/dabsar.toml comp_psr --corner tt``), and
        codes_mismatch misses for that cause. The model is pending, and so is
        the change along the common-mode path (comp_offset).
    * - 13
