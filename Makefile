@@ -18,9 +18,9 @@ CONFIG       := signoff/dabsar.toml
 STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL          := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlist cosim synth logic typical clock-threshold corners test clean
+.PHONY: all netlist cosim synth logic typical clock-threshold corners crossings core test clean
 
-all: netlist cosim synth
+all: netlist cosim synth build/layout/sar_comp.gds
 
 # ---- leaf cells: xschem to SPICE ---------------------------------------------
 # xschem comments out the top .subckt line; it is restored so that the
@@ -78,10 +78,37 @@ clock-threshold: netlist cosim
 	done
 	diff build/clock_threshold_0.3.codes build/clock_threshold_0.7.codes && echo "codes equal at 0.3 and 0.7 of vdd"
 
-CORNER_BENCHES := conversion cdac comp_noise comp_delay comp_psr comp_memory
+CORNER_BENCHES := conversion cdac drift comp_noise comp_delay comp_psr comp_offset comp_memory
 
 corners: netlist cosim
 	-signoff sim $(CONFIG) $(CORNER_BENCHES) --corner tt,ss_cold,ff_hot
+
+# Each block's shortest bench at the crossings of the ranges, once and outside
+# CI; the results are kept in the design notes.
+CROSSINGS        := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+CROSSING_BENCHES := cdac drift comp_noise comp_delay
+
+crossings: netlist cosim core
+	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
+
+# ---- comparator layout -------------------------------------------------------
+# Magic exits 0 when the script stops on an error, so the GDS is removed first
+# and must exist again afterwards.
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CONFIG  := signoff/sar_comp.toml
+
+core: netlist build/layout/sar_comp.gds
+	signoff run $(CORE_CONFIG) --only drc,lvs,pex -j 1
+	signoff extract $(CORE_CONFIG) sar_comp
+
+build/layout/sar_comp.gds: layout/sar_comp.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comp.tcl < /dev/null > build/layout/sar_comp.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/sar_comp.log"; exit 1; }
+
+doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # ---- sign-off and tests --------------------------------------------------------
 test: all logic
@@ -89,6 +116,7 @@ test: all logic
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; \
+	$(PYTHON) rules/kit_rules.py build/layout/sar_comp.gds sar_comp || status=1; \
 	$(PYTHON) -m pytest -q || status=1; \
 	exit $$status
 

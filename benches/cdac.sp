@@ -4,6 +4,7 @@ cdac: MSB step over VREF/2, bit 6 settling and top-plate tracking
 * ------------------------------------------------------------------------------
 
 .param vdd=1.2 vref=0.9
+.param ntrim2=0 ntrim1=1 ntrim0=1
 
 * ---- supplies ----------------------------------------------------------------
 vvdd    vdd_src  0        {vdd}
@@ -29,26 +30,30 @@ xbufs   samp     samp_in  vdd 0  sg13g2_buf_1
 xinvs   sampb    samp_in  vdd 0  sg13g2_inv_1
 
 * ---- driver inputs -----------------------------------------------------------
-* P bit 6 rises at the first CLK edge after sampling; every other bit stays low.
-vmsb    msb_src  0        pwl(0 0 437.5n 0 438.5n {vdd})
+* Every bit holds its start value (6, 4, 2 and 0 high with the plate on VSS,
+* 5, 3 and 1 low with the plate on VREF) until P bit 6 falls at the first CLK
+* edge after sampling and its plate rises to VREF.
+vmsb    msb_src  0        pwl(0 {vdd} 437.5n {vdd} 438.5n 0)
 rmsb    msb_src  msb_in   50
+vhigh   high_src 0        {vdd}
+rhigh   high_src high_in  50
 vlow    low_src  0        0
 rlow    low_src  low_in   50
 
 xbp6    ap6      msb_in   vdd 0  sg13g2_buf_1
 xbp5    ap5      low_in   vdd 0  sg13g2_buf_1
-xbp4    ap4      low_in   vdd 0  sg13g2_buf_1
+xbp4    ap4      high_in  vdd 0  sg13g2_buf_1
 xbp3    ap3      low_in   vdd 0  sg13g2_buf_1
-xbp2    ap2      low_in   vdd 0  sg13g2_buf_1
+xbp2    ap2      high_in  vdd 0  sg13g2_buf_1
 xbp1    ap1      low_in   vdd 0  sg13g2_buf_1
-xbp0    ap0      low_in   vdd 0  sg13g2_buf_1
-xbn6    an6      low_in   vdd 0  sg13g2_buf_1
+xbp0    ap0      high_in  vdd 0  sg13g2_buf_1
+xbn6    an6      high_in  vdd 0  sg13g2_buf_1
 xbn5    an5      low_in   vdd 0  sg13g2_buf_1
-xbn4    an4      low_in   vdd 0  sg13g2_buf_1
+xbn4    an4      high_in  vdd 0  sg13g2_buf_1
 xbn3    an3      low_in   vdd 0  sg13g2_buf_1
-xbn2    an2      low_in   vdd 0  sg13g2_buf_1
+xbn2    an2      high_in  vdd 0  sg13g2_buf_1
 xbn1    an1      low_in   vdd 0  sg13g2_buf_1
-xbn0    an0      low_in   vdd 0  sg13g2_buf_1
+xbn0    an0      high_in  vdd 0  sg13g2_buf_1
 
 * ---- converter analog path ---------------------------------------------------
 xswp    vinp topp samp sampb vdd 0  sar_tgsw
@@ -62,7 +67,14 @@ xdac    topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0  sar_c
 * ---- comparator input --------------------------------------------------------
 * The comparator held in reset loads the top plates, as it does while the
 * CDAC settles.
-xcomp   vdd 0 topp topn q qb vdd 0  sar_comp
+vtrim2  trim2_src 0       {ntrim2*vdd}
+vtrim1  trim1_src 0       {ntrim1*vdd}
+vtrim0  trim0_src 0       {ntrim0*vdd}
+rtrim2  trim2_src ntrim2  1k
+rtrim1  trim1_src ntrim1  1k
+rtrim0  trim0_src ntrim0  1k
+
+xcomp   vdd ntrim2 ntrim1 ntrim0 topp topn q qb vdd 0  sar_comp
 xbq     qo  q   vdd 0  sg13g2_buf_1
 xbqb    qbo qb  vdd 0  sg13g2_buf_1
 
@@ -84,10 +96,11 @@ let track_error_lsb8 = track_worst / lsb8
 echo track_error_lsb8 = $&track_error_lsb8
 
 * ---- MSB step ----------------------------------------------------------------
+* bit 6 rises, so the step is the top plate's rise
 meas tran top_before find v(topp) at=437n
 meas tran top_final  find v(topp) at=500n
-let msb_step_mv = (top_before - top_final) * 1000
-let gain_error_pct = ((top_before - top_final) / (v(vref_src)[0] * 64 / 128) - 1) * 100
+let msb_step_mv = (top_final - top_before) * 1000
+let gain_error_pct = ((top_final - top_before) / (v(vref_src)[0] * 64 / 128) - 1) * 100
 echo msb_step_mv = $&msb_step_mv
 echo gain_error_pct = $&gain_error_pct
 
@@ -96,7 +109,7 @@ echo gain_error_pct = $&gain_error_pct
 * from the driver input's edge.
 let t_edge = 0
 let half_vdd = v(vdd_src)[0] / 2
-meas tran t_edge when v(ap6)=$&half_vdd rise=1 from=430n
+meas tran t_edge when v(ap6)=$&half_vdd fall=1 from=430n
 let error = abs(v(topp) - top_final)
 let outside = (error gt 0.1 * lsb8) * time
 let t_last = vecmax(outside)

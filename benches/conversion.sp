@@ -5,6 +5,7 @@ dabsar conversion of six static inputs, logic through d_cosim
 
 .param vdd=1.2 vref=0.9
 .param clk_th=0.5
+.param ntrim2=0 ntrim1=1 ntrim0=1
 .param tclk=62.5n tconv=1u vcm=0.5
 .param v1=0.79805 v2=0.40430 v3=0.10195 v4=-0.10195 v5=-0.40430 v6=-0.79805
 
@@ -25,6 +26,14 @@ rclock    clk_src clk 50
 vreset    rst_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 30n 0 31n {vdd})
 rreset    rst_src rst_n 50
 
+* ---- comparator noise trim ---------------------------------------------------
+vtrim2    trim2_src 0 {ntrim2*vdd}
+vtrim1    trim1_src 0 {ntrim1*vdd}
+vtrim0    trim0_src 0 {ntrim0*vdd}
+rtrim2    trim2_src ntrim2 1k
+rtrim1    trim1_src ntrim1 1k
+rtrim0    trim0_src ntrim0 1k
+
 * ---- inputs: one level a conversion, changed as tracking starts --------------
 vinp inp_src 0 pwl(0 {vcm+v1/2} {1*tconv+5n} {vcm+v1/2} {1*tconv+10n} {vcm+v2/2}
 + {2*tconv+5n} {vcm+v2/2} {2*tconv+10n} {vcm+v3/2} {3*tconv+5n} {vcm+v3/2} {3*tconv+10n} {vcm+v4/2}
@@ -36,7 +45,7 @@ rinp inp_src vinp 1k
 rinn inn_src vinn 1k
 
 * ---- converter ---------------------------------------------------------------
-xdut vinp vinn vref clk samp cmpen quiet dp6 dp5 dp4 dp3 dp2 dp1 dp0
+xdut vinp vinn vref clk samp cmpen ntrim2 ntrim1 ntrim0 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec vdd 0 sar_analog
 
 * ---- logic ---------------------------------------------------------------------
@@ -49,11 +58,11 @@ abridge [rst_n dec]  [rst_d dec_d] logic_bridge
 * d_cosim maps the first node of each list to the most significant bit
 acontrol [dec_d rst_d clk_d]
 + [valid_d c7 c6 c5 c4 c3 c2 c1 c0 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
-+  dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d quiet_d cmpen_d samp_d] sar_logic
++  dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d cmpen_d samp_d] sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=10p
 
-adrive [samp_d cmpen_d quiet_d dp0_d dp1_d dp2_d dp3_d dp4_d dp5_d dp6_d dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d]
-+ [samp cmpen quiet dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6] drive_bridge
+adrive [samp_d cmpen_d dp0_d dp1_d dp2_d dp3_d dp4_d dp5_d dp6_d dn0_d dn1_d dn2_d dn3_d dn4_d dn5_d dn6_d]
++ [samp cmpen dp0 dp1 dp2 dp3 dp4 dp5 dp6 dn0 dn1 dn2 dn3 dn4 dn5 dn6] drive_bridge
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 
 * ---- word readout --------------------------------------------------------------

@@ -1,20 +1,21 @@
 dabsar power at 1 MS/s, synthesised logic on transistors
 * ------------------------------------------------------------------------------
-* power.sp  supply and reference power over two conversions
+* power.sp  supply and reference power over one conversion
 * ------------------------------------------------------------------------------
 
 .param vdd=1.2 vref=0.9
 .param tclk=62.5n tconv=1u vcm=0.5 vdiff=0.10195
+.param ntrim2=0 ntrim1=1 ntrim0=1
 
 .include ../spice/dabsar.spice
 .csparam vdd_now={vdd} vref_now={vref}
 
 * ---- supplies and reference --------------------------------------------------
-vsupply    vdd_src  0 {vdd}
+vsupply    vdd_src  0 pwl(0 0 10n {vdd})
 rsupply    vdd_src  vdd  1
 * board and pad decoupling; without it the solver stalls on vdd at a clock edge
 csupply    vdd 0 100p
-vreference vref_src 0 {vref}
+vreference vref_src 0 pwl(0 0 10n {vref})
 rreference vref_src vref 10
 creference vref 0 100p
 
@@ -22,15 +23,23 @@ creference vref 0 100p
 vclock clk_src 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
 rclock clk_src clk 50
 * rst_n starts high, so the asynchronous reset sees a falling edge
-vreset rst_src 0 pwl(0 {vdd} 5n {vdd} 6n 0 30n 0 31n {vdd})
+vreset rst_src 0 pwl(0 0 10n {vdd} 15n {vdd} 16n 0 30n 0 31n {vdd})
 rreset rst_src rst_n 50
 vinp   inp_src 0 {vcm+vdiff/2}
 vinn   inn_src 0 {vcm-vdiff/2}
 rinp   inp_src vinp 1k
 rinn   inn_src vinn 1k
 
+* ---- comparator noise trim ---------------------------------------------------
+vtrim2 trim2_src 0 {ntrim2*vdd}
+vtrim1 trim1_src 0 {ntrim1*vdd}
+vtrim0 trim0_src 0 {ntrim0*vdd}
+rtrim2 trim2_src ntrim2 1k
+rtrim1 trim1_src ntrim1 1k
+rtrim0 trim0_src ntrim0 1k
+
 * ---- converter with output load ----------------------------------------------
-xdut vinp vinn vref clk rst_n
+xdut vinp vinn vref clk rst_n ntrim2 ntrim1 ntrim0
 + c10_9 c10_8 c10_7 c10_6 c10_5 c10_4 c10_3 c10_2 c10_1 c10_0
 + c8_7 c8_6 c8_5 c8_4 c8_3 c8_2 c8_1 c8_0 valid vdd 0 dabsar
 
@@ -57,19 +66,25 @@ xloadv    lv    valid vdd 0 sg13g2_buf_1
 
 .control
 * The run starts from zero state with uic: the floating top plates and the
-* bistable latch leave no unique operating point, and reset brings the logic up.
+* bistable latch leave no unique operating point, so the supplies ramp up and
+* reset brings the logic up.
 save i(vsupply) i(vreference) valid c8_7 c8_0
-tran 0.2n 3.05u uic
+* With the default tolerances the solver stalled on vdd just after a clock
+* edge (at 0.13 to 1.97 us, wherever the run was changed); the absolute current
+* and voltage tolerances are eased to 0.1 nA and 10 uV, far under the
+* microamps and millivolts that this bench integrates.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-15
+tran 0.2n 2.05u uic
 
-* the first conversion settles the state after reset; the next two are averaged
-meas tran supply_q   integ i(vsupply)    from=1u to=3u
-meas tran reference_q integ i(vreference) from=1u to=3u
-meas tran valid_high find v(valid) at=3.031u
-let power_vdd_uw  = -supply_q * vdd_now / 2u * 1e6
-let power_vref_uw = -reference_q * vref_now / 2u * 1e6
+* the first conversion settles the state after reset; the second is averaged
+meas tran supply_q   integ i(vsupply)    from=1u to=2u
+meas tran reference_q integ i(vreference) from=1u to=2u
+meas tran valid_high find v(valid) at=2.031u
+let power_vdd_uw  = -supply_q * vdd_now / 1u * 1e6
+let power_vref_uw = -reference_q * vref_now / 1u * 1e6
 let power_uw      = power_vdd_uw + power_vref_uw
 if valid_high < vdd_now / 2
-  echo error: no valid word at the end of the third conversion
+  echo error: no valid word at the end of the second conversion
 end
 print power_uw power_vdd_uw power_vref_uw
 .endc

@@ -110,17 +110,56 @@ def table(log):
     print(f"code error after the mean: {code_error_max(codes, volts):.3f} LSB8")
 
 
+# ---- trim ----------------------------------------------------------------------
+
+TRIM_SETTINGS = 8
+
+
+def read_trim(text, count=TRIM_SETTINGS):
+    """Noise of each trim setting from the lines noise_setting_K, in LSB8."""
+    figures = read_figures(text)
+    noise = []
+    for setting in range(count):
+        name = f"noise_setting_{setting}"
+        if name not in figures:
+            raise MeasureError(f"the log has no line '{name} = number'")
+        try:
+            value = float(figures[name])
+        except ValueError:
+            raise MeasureError(f"{name} = {figures[name]} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} = {value} is no noise")
+        noise.append(value)
+    return noise
+
+
+def trim_steps(noise):
+    """The largest ratio between neighbouring settings, in order of noise, and the whole range."""
+    ordered = sorted(noise)
+    step = max(high / low for low, high in zip(ordered, ordered[1:]))
+    return step, ordered[-1] / ordered[0]
+
+
+def trim(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    step, spread = trim_steps(read_trim(log.read_text(errors="replace")))
+    print(f"trim_step = {step:.4f}")
+    print(f"trim_range = {spread:.4f}")
+
+
 # ---- command line ------------------------------------------------------------
 
-COMMANDS = {"conversion": conversion, "table": table}
+COMMANDS = {"conversion": conversion, "table": table, "trim": trim}
 
 def main(argv):
     if len(argv) < 1 or argv[0] not in COMMANDS:
-        print("usage: python3 -m dabsar.measure conversion [FOLDER] | table LOG", file=sys.stderr)
+        print("usage: python3 -m dabsar.measure conversion [FOLDER] | trim [FOLDER] | table LOG", file=sys.stderr)
         return 2
     if len(argv) > 1:
         where = argv[1]
-    elif argv[0] == "conversion":
+    elif argv[0] in ("conversion", "trim"):
         where = os.environ.get("SIGNOFF_DIR", "")
     else:
         where = ""

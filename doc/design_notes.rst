@@ -9,10 +9,11 @@ dabsar design notes
 1. Failures met
 ===============
 
-Each failure met while the first circuit was brought up is kept here with its
-cause and its fix. Every figure is from the schematic, as no cell is drawn yet. The
-runs named are those of the conversion, cdac and comparator benches at the typical
-corner, unless the note says otherwise.
+Each failure met while the circuit was brought up is kept here with its cause
+and its fix. Every figure is from the schematic unless it says extracted. The runs
+named are those of the conversion, cdac and comparator benches at the typical
+corner, unless the note says otherwise, and the rows from "With one noise level"
+on come from the comparator study of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +103,135 @@ corner, unless the note says otherwise.
        one even): decision 8 runs in the noisy mode, whose offset differs from
        the quiet mode's by more than half an LSB8, so bit 0 is set by the
        offset change and not by the residue of about 3.5 mV.
-     - Open: it is the offset change of section 2 and is listed as pending.
+     - The two modes were dropped (section 3).
+   * - With one noise level from the StrongARM's own integration, no form
+       of the comparator reached 0.25 LSB8 once its threshold held still.
+       The NMOS pairs gave 0.085 to 0.19 LSB8 (study of section 3).
+     - The noise of an integrating pair is 2kT gamma over gm t_int, and a
+       pre-gain high enough to divide the latch offset leaves gm t_int near
+       10 fF V, where 0.37 LSB8 needs about 1.2 fF V.
+     - The noise is taken from an input RC instead. A long PMOS channel
+       (0.15/2 um, gate on VSS) feeds each pair gate, so the gate carries
+       close to kT/C of its own capacitance, fresh in every decision, while
+       the cascoded pair keeps a pre-gain near 4.
+   * - comp_noise read 1.59 LSB8 for the first input-RC cell.
+     - The bench referred the output noise to the outer input, so it
+       divided out the RC low-pass that a static input never sees and
+       counted the channel's white noise over the whole integration
+       bandwidth.
+     - The output noise is referred to the pair gates, through the ratio
+       of the X-node response to the gate response of an .ac run at the
+       same operating point.
+   * - Gate loads on the pair gates gave a trim range of only 1.17 to 1.45
+       and cost up to a fifth of the noise at setting 0.
+     - A MOS load switched by its channel node is never fully off, because
+       the floating channel's own depletion capacitance stays in series,
+       and loading the gates also shortens the integration, which raises
+       the pair's own noise.
+     - The trim switches whole branches of the pair, each with its own
+       input RC, so a branch that is off loads no gate (section 4).
+   * - The threshold moved by up to 1.9 mV for 100 mV of supply at trim
+       setting 0.
+     - A disabled branch's source floated, and its leakage balance, which
+       follows the supply, decided how much the branch conducted.
+     - A small PMOS (MU0 to MU2) holds a disabled branch's source at VDD.
+   * - One sample still moved 2.07 mV for 100 mV at 0.98 V, ss_cold.
+     - With a 0.3 um cascode the pair's drain sat too close to the end of
+       saturation at the lowest supply.
+     - Cascodes of 0.8 um. The pair keeps 0.22 V of Vds above Vdsat at the
+       end of integration at 0.98 V, ss_cold (0.165 V at decision 2).
+   * - 0.44 to 0.51 mV of memory (threshold after a 1 less that after a 0).
+     - The pair drains ya and yb were charged only through the cascodes,
+       whose subthreshold tail kept 2.3 mV of the last decision.
+     - MR5 and MR6 reset ya and yb to VDD. The memory fell to 0.004 mV.
+   * - The input RC loaded each CDAC top plate with 13 to 15 fF (2.8 fF at
+       0.05 V), and the conversion read 242, 186, 69 and 13 at the outer
+       levels (CDAC gain -0.93 %).
+     - The 2 um channels of the eight pass devices, and the n-wells under
+       them, sit on the inputs, and their capacitance follows the input
+       voltage.
+     - Pass devices of 0.5 um (4.5 to 5.1 fF above 0.5 V, 1.1 fF at 0.05 V),
+       which also raised the noise, and Cu re-sized for the measured load with
+       an estimate of the wells that the extraction leaves out (CNP, CNN).
+       The sampling switch was widened twice for the larger array.
+   * - On the first drawn comparator the noise at trim setting 0 fell from
+       0.45 to 0.295 LSB8 at ss_cold.
+     - The pass devices sat in wells below the input row, and their long
+       Metal2 runs to the pair gates added 0.76 to 1.43 fF to each gate net,
+       mostly coupling to the neighbouring gate nets.
+     - Each pass device was placed under the gate it feeds (0.20 to 0.38 fF a
+       gate net). Setting 0 then read 0.333 LSB8, and the latch output wiring,
+       which lengthens the integration, was shortened next.
+   * - The extracted cell still read 0.333 LSB8 at setting 0, ss_cold (0.411 at
+       tt), under the 0.34 floor of the trim.
+     - The latch outputs outa and outb carried 7.05 fF each, 2.85 fF of it
+       coupling between them where their Metal3 tracks ran side by side, and
+       xa and xb 2.1 fF; the extra load lengthens the integration, which
+       narrows the noise bandwidth.
+     - The latch outputs were re-routed with one empty track on either side
+       and the crossing kept short: outa and outb 2.9 fF, xa and xb 0.94 fF,
+       and the cell shrank from 474.5 to 415.3 um2. Setting 0 reads 0.409
+       LSB8 at ss_cold (comp_noise on the extracted cell, 2026-12-24).
+   * - On the re-routed cell the trim step reached 1.147 at ff_hot, from
+       setting 3 to setting 4.
+     - Branch 0 (0.15u/1.5u) moved the noise by only 1.00 to 1.04 at ff_hot,
+       so branch 2 had to make up for branches 0 and 1 together in one step.
+     - Branch 0 is 1.0 um long. The steps over the three corners are 1.02 to
+       1.104 (comp_noise on the extracted cell, 2026-12-24). A scratch run at
+       1.1 um with branch 2 narrowed to 0.27 um gave the same largest step,
+       so branch 2 was left as it was.
+   * - comp_noise stopped with "timestep too small" on the node between the
+       1 TOhm hold and its 1 H inductor (loa), on the extracted cell at tt.
+     - That node had no capacitance, and its time constant of L over R is
+       1 ps.
+     - 1 pF at the far end of each hold inductor. It is shorted by the
+       1 mOhm hold in .noise and lies behind 1 H in the transient.
+   * - comp_delay found no decision at -1 mV at the final common mode on the
+       extracted cell at ss_cold.
+     - The drawn cell has a threshold of its own: -1.9 to -2.1 mV at 0.651 V
+       and -0.8 mV at 0.50 V, from small unequal loads on the latch outputs
+       (clkb couples 0.14 fF to outb and 0.06 fF to outa, VDD 0.85 fF to outa
+       and 0.77 fF to outb). A bare -1 mV then lies on the same side as +1 mV.
+     - comp_delay first finds the threshold at each common mode and setting
+       and then decides 1 mV either side of it, so both cases see an
+       overdrive of exactly 1 mV. The threshold is far inside the offset row
+       and only moves the converter's offset by a fraction of an LSB8.
+   * - The planted fault that tied the gates of MR5 and MR6 to VDD was not
+       caught on the extracted cell: memory read 0.27, 0.20 and 0.16 mV at
+       tt, ss_cold and ff_hot, under the 0.35 mV row.
+     - Not isolated. Without MR5 and MR6, ya and yb recharge only through
+       the cascodes; on the drawn cell that leaves less of the last decision
+       behind than the row allows, and no run separated the reasons.
+     - MR5 and MR6 stay in the cell, since they cut the schematic's memory
+       from 0.44 to 0.004 mV. The planted circuit fault is now trim branch 0
+       drawn at its earlier 1.5 um, which fails trim_step. A fault that
+       reversed the trim bus was also tried and dropped: it moves no row,
+       because the trim rule takes the setting nearest the target whatever
+       the order of the settings.
+   * - comp_noise stopped with "timestep too small" on a clock-buffer node
+       at ff_hot for some settings.
+     - The shunt option that the first cut's floating quiet-mode caps needed
+       (rshunt) upset the transient's start from the held operating point.
+     - The option was removed; no node of the present cell floats.
+   * - The power bench stopped again with "timestep too small" on vdd, just
+       after a clock edge, at 0.13 to 1.97 us depending on the run's options;
+       a 0.1 ns step cap ran, but took 22.5 minutes.
+     - With the new comparator the default absolute tolerances (1 pA, 1 uV)
+       left Newton without convergence at some edges. A decoupling ESR, a
+       reltol of 1e-3 or 5e-4, a shunt on every node and a 20 pF decoupling
+       all failed.
+     - The supplies ramp up over 10 ns, abstol is 0.1 nA and vntol 10 uV in
+       this bench only, and the power is averaged over the second conversion
+       (17 minutes at tt).
+   * - A let with a comparison such as (case < 2) left its vector undefined
+       in ngspice.
+     - In .control, < and > in a let are read as redirection.
+     - Benches write lt and gt in let expressions.
+   * - A search variable lost its value after the next transient.
+     - let creates vectors in the current plot, and every tran makes a new
+       current plot.
+     - The searches keep their state in the constants plot (setplot const,
+       then destroy all) or in string variables.
 
 2. Supply step with mismatch
 ============================
@@ -141,5 +270,211 @@ latch's own offset is divided only by that. Larger latch devices add their capac
 those nodes, so the product of their threshold spread and the node capacitance, and with
 it the offset, grows with their size. The same mechanism sets the offset change between
 the modes (up to 23 mV), because the two modes have pre-gains that differ by about four.
-The row stays pending until a form of the comparator separates the noise from the
-pre-gain.
+These attempts belong to the two-mode comparator of the first cut. The comparator of
+section 3 separates the noise from the pre-gain and meets the row.
+
+3. Comparator study
+===================
+
+The two modes of the first cut are gone, and every decision runs with one noise level.
+Four forms were compared on the comparator alone before the rest was changed. Each was
+simulated with the kit's models in scratch decks that use the fixture of the project's
+comparator benches (inputs on 2 pF top plates behind 1 kOhm, clock through a kit buffer,
+supply behind 1 Ohm), on 2026-12-24. The thresholds were searched at the common modes
+of decisions 1 to 4 and 8 of each form's own path and at VDD +-100 mV, on five
+fixed-seed mismatch samples at ss_cold, where the supply step takes VDD to 0.98 V. The
+noise is the .noise estimate at trim setting 0. Saturation is Vds less Vdsat of the
+pair at the end of integration at 0.98 V, ss_cold, at the final common mode. The
+table gives each form's figures against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 15 20 12 8 8
+
+   * - Form and path
+     - Noise, LSB8 (ss_cold, tt, ff_hot)
+     - Offset at decision 8, mV
+     - Largest distance of decisions 1 to 4 from decision 8, mV
+     - Supply step, mV
+     - Pair saturation, V
+     - Decision at 1 mV, ns
+   * - A. PMOS pair, charge-limited tail (the first cut in its noisy mode),
+       bits falling, final common mode 0.054 V
+     - 0.333, 0.453, 0.594 (first cut, sign-off run)
+     - -24.1 to 28.1
+     - 31.2, 21.5, 12.4, 6.4
+     - 2.23 to 7.34
+     - -0.116
+     - 12.6 (first cut)
+   * - B. NMOS pair, switched tail, bits rising, final common mode 0.946 V
+     - 0.121, 0.152, 0.188
+     - -18.5 to 32.9
+     - 22.5, 15.5, 9.2, 5.2
+     - 0.39 to 7.38
+     - -0.159
+     - not run
+   * - C. NMOS pair, switched tail, bits alternating (bit 6 rising), final
+       common mode 0.651 V
+     - 0.085, 0.110, 0.146
+     - -18.7 to 29.0
+     - 4.5, 3.0, 1.3, 0.66
+     - 0.04 to 1.02
+     - 0.097
+     - 5.3
+   * - D. As C, with a cascode on each pair drain and an input RC in front of
+       each pair gate, trim by pair branches (the chosen form)
+     - 0.39, 0.44, 0.52
+     - -2.4 to 24.9
+     - 6.3, 2.2, 1.2, 0.51
+     - 0.12 to 0.74
+     - 0.219
+     - 12.7
+   * - Budget
+     - 0.34 to 0.41 after trim
+     - inside +-40
+     - 10, 4, 2, 1
+     - 1
+     - above 0
+     - 15
+
+A PMOS pair on the alternating path with bit 6 falling (final common mode 0.349 V) was
+not simulated. Its overdrive comes from VDD, as in form A, whose supply step the study
+shows, and it has the noise limit of forms B and C.
+
+Forms A and B leave saturation at the end of integration at 0.98 V, and their pre-gain,
+and with it the latch offset that reaches the input, changes by several times along
+their paths. Form C holds its threshold, but a StrongARM whose pre-gain divides the
+latch offset integrates gm t_int of about 10 fF V, and its noise stays a third of the
+target at every corner. Form D keeps that pre-gain and takes its noise from a PMOS
+channel of 0.5 to 2 MOhm in front of each pair gate. The channel and the gate form a
+low-pass whose pole lies below the integration bandwidth, so each decision sees close to
+kT/C of the gate node, drawn fresh in every period because the time constant is a few
+ns against a period of 62.5 ns. The cascode keeps the X-node swing off the gates, which
+would otherwise load them with Miller capacitance and kick them. Form D was taken. Its
+figures in this table are from the study; the results table of the README gives those of
+the sign-off run.
+
+4. Trim range
+=============
+
+The budget asks for eight settings at most 1.12 apart with a range of at least 1.9. The
+steps are met and the range is not. Three forms of the trim were recorded on the study
+decks at trim settings 0 and 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Attempt
+     - Noise at settings 0 and 7, LSB8
+     - Range
+   * - NMOS gate loads on the pair gates, 0.3 um wide and 0.3, 0.6 and 1.2 um
+       long, switched at their channel node to VSS
+     - ss_cold 0.305 and 0.241, ff_hot 0.444 and 0.406
+     - 1.27 and 1.09
+   * - The same loads with a fixed 0.3 by 0.3 um load on each X node
+     - ss_cold 0.288 and 0.199, ff_hot 0.388 and 0.302
+     - 1.45 and 1.28
+   * - NMOS loads with the channel on the gate and the trim line on their
+       gate (on when NTRIM is high)
+     - ss_cold 0.322 and 0.275, ff_hot 0.483 and 0.411
+     - 1.17 and 1.17
+   * - Pair branches with their own input RC, enabled by NTRIM (the
+       present cell, study deck)
+     - ss_cold 0.386 and 0.248, ff_hot 0.515 and 0.353
+     - 1.56 and 1.46
+   * - The same, drawn and extracted, branch 0 at 1.0 um (sign-off run of
+       2026-12-24)
+     - ss_cold 0.409 and 0.279, tt 0.474 and 0.319, ff_hot 0.542 and 0.373
+     - 1.465, 1.484 and 1.454
+
+The range is bounded from below by the pair's own integration noise. A gate load or
+an enabled branch lowers the kT/C part, but it also shortens the integration, because
+the gate droops less under the kickback or the branch adds current, and the pair's
+noise rises. At ff_hot the pair alone contributes about 0.3 LSB8, so no setting goes
+much below 0.35 LSB8 there, and a larger branch (0.6 um in place of 0.3 um) moved the
+quietest setting by only 0.003 LSB8. The range of 1.46 to 1.56 still covers the spread
+of the noise over the three corners at setting 0 (1.33), and the trim rule finds a
+setting inside 0.34 to 0.41 LSB8 at each of them (on the extracted cell 0.364 to
+0.373), so the trim_range row stays on the pending list with its best figure.
+
+5. Crossings of the ranges
+==========================
+
+The command of ``make crossings`` (signoff sim on crossings/crossings.toml, benches
+cdac, drift, comp_noise and comp_delay, no mismatch, the comparator extracted) was run
+once on 2026-12-24 from 19:44 UTC. Each row it repeats was met at all four crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - slow_cold (ss, 1.08 V, -20 C, passives wcs)
+     - fast_hot_low (ff, 1.08 V, 85 C, passives bcs)
+     - slow devices, fast passives (ss, 1.2 V, 25 C)
+     - fast devices, slow passives (ff, 1.2 V, 25 C)
+   * - CDAC gain error, %
+     - 0.044
+     - -0.035
+     - -0.029
+     - 0.050
+   * - CDAC settling, ns
+     - 11.8
+     - 5.9
+     - 9.9
+     - 7.1
+   * - Drift over the repeats, LSB8
+     - 2.3e-6
+     - 1.4e-5
+     - 2.3e-6
+     - 6.4e-6
+   * - Noise at settings 0 and 7, LSB8
+     - 0.409, 0.279
+     - 0.566, 0.389
+     - 0.471, 0.310
+     - 0.489, 0.332
+   * - Setting chosen, its noise, LSB8
+     - 1, 0.370
+     - 7, 0.389
+     - 3, 0.365
+     - 4, 0.366
+   * - Largest trim step
+     - 1.104
+     - 1.088
+     - 1.135
+     - 1.096
+   * - Slowest decision at 1 mV, ns
+     - 15.5
+     - 2.1
+     - 9.2
+     - 2.1
+   * - Threshold at 0.50 V and 0.651 V, setting 0, mV
+     - -0.8, -1.9
+     - -2.7, -5.1
+     - -1.2, -2.2
+     - -2.2, -3.8
+
+Two findings. The largest trim step reaches 1.135 at slow devices with fast passives,
+from setting 0 to setting 1: branch 0 moves the noise more there (1.135) than at
+slow_cold (1.104), which differs in supply, temperature and passives. That crossing is not a sign-off corner and the trim
+rule still lands at 0.365 LSB8 there, but a designer trimming at that condition sees
+one step above the 1.12 budget. The drawn cell's own threshold grows to -5.1 mV at
+fast_hot_low at the final common mode; it stays far inside the offset row, and the
+distance between the common modes of decisions 1 and 8 (2.4 mV) inside its 10 mV
+budget.
+
+6. Budgets missed on the drawn cell
+===================================
+
+Two of the plan's budgets, held as project rows, were met on the schematic and are missed
+on the extracted cell in the sign-off run of 2026-12-24. The locked rows over them are met.
+No attempt at either has been recorded yet, so both stand on the pending list.
+
+- Supply step: 0.28 to 1.47 mV over the five samples at the three corners, against 1 mV
+  (the locked row allows 2 mV). The schematic gave at most 0.82 mV at 0.98 V, ss_cold.
+  The suspected cause is the drawn cell's unequal loads on outa and outb (section 1),
+  part of which is to VDD and so follows the supply; no run has separated it yet.
+- Decision time: 15.5 ns at ss_cold for trim setting 0 at the common mode of decision 1,
+  against 15 ns (the locked row allows 25 ns). The other settings decide within 9.4 ns,
+  and the trim rule takes setting 1 at that corner (9.4 ns). The schematic gave 12.7 ns.

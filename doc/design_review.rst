@@ -100,24 +100,87 @@ that covers it. A case whose bench is not built yet is listed in signoff/pending
      - costs margin on power
      - Logic budget 35 uW, total 45 uW, output register clock-gated.
      - power bench at tt
+
+2. Second review
+================
+
+The first cut showed the two-mode comparator's thresholds 4.4 to 21.8 mV apart on five
+mismatch samples, with supply_step and codes_mismatch missed. The plan was revised to one
+trimmed noise level and read again in the same way. Row 12 is the first cut's own
+finding; rows 13 to 16 came from the review of the revision. The sign-off run named in
+the last column is ``signoff run signoff/dabsar.toml`` on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 12
-     - The model took its mode offsets from benches without mismatch, so
-       the offset change between the modes and along the common-mode path
-       read zero. With 0.40 LSB8 of noise and 3.5 mV between the mode
-       thresholds the gain falls from 0.58 to about 0.46 bit.
-     - blocks enob and enob_gain
-     - The model takes the thresholds of both modes at both common modes
-       from fixed-seed mismatch samples and reports the worst sample.
-     - comp_psr prints both modes' thresholds on five fixed-seed samples:
-       at tt and 0.05 V common mode they differ by 4.4 to 21.8 mV (schematic,
-       ``signoff sim signoff/dabsar.toml comp_psr --corner tt``), and
-       codes_mismatch misses for that cause. The model is pending, and so is
-       the change along the common-mode path (comp_offset).
+     - Two modes need their thresholds within 1 mV, and with a pre-gain near 1
+       switched capacitance or a change of pre-gain moves the threshold by
+       several mV (4.4 to 21.8 mV measured). The model also took the mode
+       offsets from runs without mismatch, so it could not see this.
+     - blocks codes_mismatch, enob and enob_gain
+     - One noise level for all eleven decisions, trimmed. The noise comes from
+       an input RC, so the pair keeps a pre-gain near 4.
+     - comp_offset and codes_mismatch on five samples (sign-off run)
    * - 13
+     - An NMOS pair on a common mode rising to 0.95 V has a pre-gain 4 to 7
+       times higher at decision 1 than at decision 8, so decisions 1 to 3 sit
+       tens of mV from decision 8.
+     - blocks enob and enob_gain
+     - Budget of 10, 4, 2 and 1 mV for decisions 1 to 4. The study chose
+       alternating bit directions (bit 6 rising, final common mode 0.651 V),
+       where the same pair meets it; the rising path gave up to 22.5 mV.
+     - comp_offset rows path_decision_1 to path_decision_4 on five samples
+       at every corner (sign-off run); the study in the design notes
+   * - 14
+     - A trim fixed at 25 C cannot follow temperature: kT alone moves the
+       noise from 0.307 to 0.446 LSB8 between -20 and 85 C.
+     - enob and enob_gain fail on real parts
+     - The setting is chosen at the operating conditions from the count
+       statistics, after power-up and again after the temperature change
+       given in the datasheet. Steps at most 1.12 apart.
+     - comp_noise prints every setting, the chosen one and the noise of that
+       setting at -20, 25 and 85 C (trim_step, noise_trimmed)
+   * - 15
+     - An NMOS pair at 0.95 V common mode leaves saturation at the end of
+       integration once VDD falls to 0.98 V at ss_cold.
+     - blocks supply_step at ss_cold
+     - The study measured the margin at 0.98 V (-0.159 V on the rising path,
+       +0.219 V for the chosen form), and comp_psr runs at ss_cold with the
+       others.
+     - comp_psr at every corner on five samples (supply_step, sign-off run)
+   * - 16
+     - cap_cmim is too coarse for steps of 1.12 on a node of 1 to 2 fF.
+     - misses the noise budget
+     - The trim switches branches of the pair, each with its own input RC,
+       never cap_cmim.
+     - comp_noise at every corner (trim_step met, trim_range pending with its
+       attempts)
+
+3. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
      - Decision time, supply step and the corner codes were judged on the
        schematic comparator. A routing difference of 3 % on a few fF of
        integration node can move the supply step from 1 mV to 2.5 mV.
      - blocks decision_time, supply_step and codes on silicon
-     - conversion, comp_delay, comp_psr and the model's parameter runs
-       load the extracted sar_comp once it is drawn.
-     - pending (sar_comp layout)
+     - conversion, comp_delay, comp_psr, comp_offset and drift load the
+       extracted sar_comp.
+     - sar_comp's layout key in signoff/dabsar.toml; comp_noise on the
+       extracted cell in signoff/sar_comp.toml (sign-off run)

@@ -8,7 +8,6 @@ module sar_ctrl (
     input  logic       dec,
     output logic       samp,
     output logic       cmpen,
-    output logic       quiet,
     output logic [6:0] dp,
     output logic [6:0] dn,
     output logic [9:0] code10,
@@ -39,11 +38,9 @@ module sar_ctrl (
         if (!rst_n) begin
             samp  <= 1'b1;
             cmpen <= 1'b0;
-            quiet <= 1'b0;
         end else begin
             samp  <= next == 4'd15 || next <= 4'd3;
             cmpen <= next >= 4'd4 && next <= 4'd14;
-            quiet <= next >= 4'd4 && next <= 4'd10;
         end
 
     // ==========================================================================
@@ -68,13 +65,19 @@ module sar_ctrl (
         .gated_clk (plate_clk)
     );
 
+    // Bits 6, 4, 2 and 0 start with both plates on VSS and raise the lower
+    // side, while bits 5, 3 and 1 start on VREF and drop the higher side. The
+    // alternation holds the comparator's common mode near 0.65 V. dp = dec and
+    // dn = !dec ends both kinds right, so only the start value is per bit.
+    localparam logic [6:0] PLATE_START = 7'b1010101;
+
     always_ff @(posedge plate_clk or negedge rst_n)
         if (!rst_n) begin
-            dp <= '0;
-            dn <= '0;
+            dp <= PLATE_START;
+            dn <= PLATE_START;
         end else if (next == 4'd15) begin
-            dp <= '0;
-            dn <= '0;
+            dp <= PLATE_START;
+            dn <= PLATE_START;
         end else begin
             dp[position] <= dec;
             dn[position] <= !dec;

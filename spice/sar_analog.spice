@@ -2,7 +2,7 @@
 * sar_analog.spice  switches, CDAC, drivers, comparator and buffers
 * ------------------------------------------------------------------------------
 
-.subckt sar_analog VINP VINN VREF CLK SAMP CMPEN QUIET
+.subckt sar_analog VINP VINN VREF CLK SAMP CMPEN NTRIM2 NTRIM1 NTRIM0
 + DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN6 DN5 DN4 DN3 DN2 DN1 DN0 DEC VDD VSS
 
 * ---- sampling switches -------------------------------------------------------
@@ -36,10 +36,12 @@ xcdac       topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sa
 
 * ---- comparator and clock gate -----------------------------------------------
 * CLKC = CLK or not CMPEN; CMPEN moves only while CLK is high, so no glitch
-xbuf_cmpen  cmpen_buf CMPEN VDD VSS sg13g2_buf_1
-xbuf_quiet  quiet_buf QUIET VDD VSS sg13g2_buf_1
+xbuf_cmpen  cmpen_buf  CMPEN  VDD VSS sg13g2_buf_1
+xbuf_trim2  ntrim2_buf NTRIM2 VDD VSS sg13g2_buf_1
+xbuf_trim1  ntrim1_buf NTRIM1 VDD VSS sg13g2_buf_1
+xbuf_trim0  ntrim0_buf NTRIM0 VDD VSS sg13g2_buf_1
 xgate       clkc   CLK    cmpen_buf VDD VSS sg13g2_nand2b_1
-xcomp       clkc   quiet_buf topp topn q qb VDD VSS sar_comp
+xcomp       clkc   ntrim2_buf ntrim1_buf ntrim0_buf topp topn q qb VDD VSS sar_comp
 
 * QB carries a matching load, so the latch sees equal capacitance
 xbuf_dec    DEC    q      VDD VSS sg13g2_buf_1

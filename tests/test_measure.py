@@ -101,3 +101,50 @@ def test_table_lists_every_level(tmp_path, capsys):
     assert measure.main(["table", str(tmp_path / "run.log")]) == 0
     out = capsys.readouterr().out
     assert out.count("\n") == 8 and "  -0.79805     14     14      58" in out
+
+
+# ---- trim ----------------------------------------------------------------------
+
+NOISE = [0.426, 0.399, 0.361, 0.342, 0.324, 0.309, 0.289, 0.285]
+
+
+def trim_text(noise):
+    return "".join(f"noise_setting_{setting} = {value}\n" for setting, value in enumerate(noise))
+
+
+def test_trim_step_and_range():
+    step, spread = measure.trim_steps(NOISE)
+    assert step == pytest.approx(0.399 / 0.361)
+    assert spread == pytest.approx(0.426 / 0.285)
+
+
+def test_trim_step_in_either_order():
+    # the settings need not be ordered by noise, and the worst gap is found either way
+    assert measure.trim_steps(NOISE[::-1]) == pytest.approx(measure.trim_steps(NOISE))
+    shuffled = [0.30, 0.60, 0.40, 0.50]
+    assert measure.trim_steps(shuffled)[0] == pytest.approx(4 / 3)
+    assert measure.trim_steps(shuffled)[1] == pytest.approx(2.0)
+
+
+def test_trim_from_a_log():
+    assert measure.read_trim(trim_text(NOISE)) == NOISE
+
+
+def test_trim_missing_setting_fails():
+    with pytest.raises(measure.MeasureError, match="noise_setting_7"):
+        measure.read_trim(trim_text(NOISE[:7]))
+
+
+def test_trim_garbled_or_zero_noise_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_trim(trim_text(NOISE).replace("0.342", "0.3.42"))
+    with pytest.raises(measure.MeasureError, match="no noise"):
+        measure.read_trim(trim_text(NOISE).replace("0.342", "0"))
+
+
+def test_trim_command_line(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(trim_text(NOISE))
+    assert measure.main(["trim", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["trim_step = 1.1053", "trim_range = 1.4947"]
+    assert measure.main(["trim", str(tmp_path / "missing")]) == 1

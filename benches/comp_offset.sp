@@ -1,0 +1,108 @@
+* comp_offset: sar_comp threshold at the common modes of decisions 1 to 4 and 8, at the trimmed setting
+* ------------------------------------------------------------------------------
+* comp_offset.sp  comparator threshold along the search
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vref=0.9
+.param vcm=0.651 vdiff=0 dvdd=0
+.param tr2=0 tr1=0 tr0=0
+
+* ---- supply and clock ----------------------------------------------------------
+vsup    vsup    0       {vdd+dvdd}
+rsup    vsup    vdd     1
+vclk    clks    0       pulse({vdd+dvdd} 0 3n 0.2n 0.2n 100n 200n)
+rclk    clks    clkd    50
+xbclk   clkc    clkd    vdd 0   sg13g2_buf_1
+
+* ---- trim setting --------------------------------------------------------------
+vtr2    tr2s    0       {tr2*(vdd+dvdd)}
+vtr1    tr1s    0       {tr1*(vdd+dvdd)}
+vtr0    tr0s    0       {tr0*(vdd+dvdd)}
+rtr2    tr2s    ntrim2  1k
+rtr1    tr1s    ntrim1  1k
+rtr0    tr0s    ntrim0  1k
+
+* ---- inputs on the CDAC top plates ---------------------------------------------
+vinp    inps    0       {vcm+vdiff/2}
+vinn    inns    0       {vcm-vdiff/2}
+rinp    inps    inp     1k
+rinn    inns    inn     1k
+xcp     inp     0       cap_cmim w=36.5u l=36.5u m=1
+xcn     inn     0       cap_cmim w=36.5u l=36.5u m=1
+
+* ---- comparator and its loads --------------------------------------------------
+xdut    clkc ntrim2 ntrim1 ntrim0 inp inn q qb vdd 0 sar_comp
+xlq     qo      q       vdd     0       sg13g2_buf_1
+xlqb    qbo     qb      vdd     0       sg13g2_buf_1
+
+.control
+set num_threads=1
+save q qb
+
+* The common modes follow the alternating bit directions (bit 6 rising) from an
+* input common mode of 0.50 V, decision 8 first. One decision a run. The search
+* halves +-80 mV twelve times (39 uV), and CLKC stays low for 13 ns, since
+* decision 1 takes up to 12.4 ns at ss_cold.
+let clipped = 0
+let point = 0
+repeat 5
+  let cm = 0.651*(point = 0) + 0.5*(point = 1) + 0.725*(point = 2) + 0.6125*(point = 3) + 0.66875*(point = 4)
+  alterparam vcm = $&cm
+  let low = -0.08
+  let high = 0.08
+  let pass = 0
+  while pass < 12
+    let middle = (low+high)/2
+    alterparam vdiff = $&middle
+    reset
+    tran 20p 16n
+    meas tran qend find v(q) at=15.8n
+    meas tran qbend find v(qb) at=15.8n
+    if qend > qbend
+      set side = 1
+    else
+      set side = 0
+    end
+    setplot const
+    destroy all
+    if $side = 1
+      let high = middle
+    else
+      let low = middle
+    end
+    let pass = pass + 1
+  end
+  let middle = (low+high)/2
+  if abs(middle) > 0.079
+    echo error: the threshold at $&cm V lies at the edge of the +-80 mV search
+    let clipped = 1
+  end
+  if point = 0
+    let final = middle
+  else
+    let distance = (middle - final)*1e3
+    echo distance_$&point = $&distance
+    if point = 1
+      let d1_mv = abs(distance)
+    end
+    if point = 2
+      let d2_mv = abs(distance)
+    end
+    if point = 3
+      let d3_mv = abs(distance)
+    end
+    if point = 4
+      let d4_mv = abs(distance)
+    end
+  end
+  let point = point + 1
+end
+
+* ---- report --------------------------------------------------------------------
+if clipped = 0
+  let offset_mv = abs(final)*1e3
+  print offset_mv d1_mv d2_mv d3_mv d4_mv
+end
+.endc
+
+.end
