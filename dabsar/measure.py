@@ -64,6 +64,19 @@ def read_figures(text):
     return figures
 
 
+def finite_figure(figures, name):
+    """The finite number on the line 'name = number'."""
+    if name not in figures:
+        raise MeasureError(f"the log has no line '{name} = number'")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise MeasureError(f"{name} = {figures[name]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
 def read_levels(text, count=LEVELS):
     """(volts, code8, code10, residue_mv) lists from the lines vin_K, code8_K, code10_K, residue_K_mv."""
     figures = read_figures(text)
@@ -71,15 +84,7 @@ def read_levels(text, count=LEVELS):
     for level in range(1, count + 1):
         for column in columns:
             name = f"residue_{level}_mv" if column == "residue" else f"{column}_{level}"
-            if name not in figures:
-                raise MeasureError(f"the log has no line '{name} = number'")
-            try:
-                value = float(figures[name])
-            except ValueError:
-                raise MeasureError(f"{name} = {figures[name]} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-            columns[column].append(value)
+            columns[column].append(finite_figure(figures, name))
     for column in ("code8", "code10"):
         for level, value in enumerate(columns[column], 1):
             if abs(value - round(value)) > 0.01:
@@ -121,13 +126,8 @@ def read_trim(text, count=TRIM_SETTINGS):
     noise = []
     for setting in range(count):
         name = f"noise_setting_{setting}"
-        if name not in figures:
-            raise MeasureError(f"the log has no line '{name} = number'")
-        try:
-            value = float(figures[name])
-        except ValueError:
-            raise MeasureError(f"{name} = {figures[name]} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
+        value = finite_figure(figures, name)
+        if value <= 0:
             raise MeasureError(f"{name} = {value} is no noise")
         noise.append(value)
     return noise
