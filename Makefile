@@ -111,10 +111,17 @@ doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
 # ---- sign-off and tests --------------------------------------------------------
+# The configurations run side by side, each into its own log, printed in turn.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all logic
-	@status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	$(PYTHON) rules/kit_rules.py build/layout/sar_comp.gds sar_comp || status=1; \
 	$(PYTHON) -m pytest -q || status=1; \

@@ -312,16 +312,17 @@ that keeps the pole below the integration bandwidth at ss_cold.
 The n-well sits on the input, so no supply couples into the
 gate. Every branch has its own pair of these, sized alike.} -1260 -160 0 0 0.2 0.2 {}
 T {trim branch 2 (NTRIM2)
-noise step 1.28 to 1.31 over the corners} 1000 -225 0 0 0.2 0.2 {}
+noise step 1.30 to 1.36 over the corners} 1000 -225 0 0 0.2 0.2 {}
 T {trim branch 1 (NTRIM1)
-noise step 1.14 to 1.16, about branch 0 squared} 1000 15 0 0 0.2 0.2 {}
+noise step 1.11 to 1.17, about branch 0 squared} 1000 15 0 0 0.2 0.2 {}
 T {trim branch 0 (NTRIM0)
-1.0 um long for a noise step of 1.07 to 1.10;
+1.0 um long for a noise step of 1.08 to 1.11;
 at 1.5 um the drawn cell's step was 1.02 at ff_hot
 and the step from setting 3 to 4 reached 1.15} 1000 255 0 0 0.2 0.2 {}
 T {base pair
-The gate area sets the noise (0.45 LSB8 at ss_cold, trim 0)
-and an offset sigma near 16 mV.} 1000 495 0 0 0.2 0.2 {}
+0.4 um wide: at 0.3 um the drawn cell took 15.5 ns to decide
+at 1 mV, setting 0, 0.50 V, ss_cold, over the 15 ns budget.
+The gate area sets the noise at setting 0 (0.385 LSB8 at ss_cold).} 1000 495 0 0 0.2 0.2 {}
 T {branch enable and pull-up
 ME0 to ME2 are wide so their drop does not degenerate the branch.
 MU0 to MU2 hold a disabled branch source at VDD. With the source
@@ -366,10 +367,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -700 470 0 0 {name=MPA l=0.5u w=0.15u ng=1 m=1 mo
 C {devices/lab_pin.sym} -720 470 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 470 0 1 {name=MPB l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 520 0 0 {name=M1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 520 0 0 {name=M1 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {devices/lab_wire.sym} -600 520 0 0 {name=l9 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} -400 520 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 1 {name=M2 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 1 {name=M2 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {devices/lab_wire.sym} 600 520 0 1 {name=l11 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 230 0 0 {name=MP0A l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}

@@ -203,8 +203,11 @@ on come from the comparator study of section 3.
        the cascodes; on the drawn cell that leaves less of the last decision
        behind than the row allows, and no run separated the reasons.
      - MR5 and MR6 stay in the cell, since they cut the schematic's memory
-       from 0.44 to 0.004 mV. The planted circuit fault is now trim branch 0
-       drawn at its earlier 1.5 um, which fails trim_step. A fault that
+       from 0.44 to 0.004 mV. The planted circuit fault became trim branch 0
+       drawn at its earlier 1.5 um (trim step 1.147 at ff_hot); once the
+       base pair was widened to 0.4 um it read only 1.119 and was no longer
+       caught, so the fault is now branch 0 drawn 0.3 um wide, like the pair
+       beside it (1.157 at ss_cold). A fault that
        reversed the trim bus was also tried and dropped: it moves no row,
        because the trim rule takes the setting nearest the target whatever
        the order of the settings.
@@ -464,17 +467,47 @@ fast_hot_low at the final common mode; it stays far inside the offset row, and t
 distance between the common modes of decisions 1 and 8 (2.4 mV) inside its 10 mV
 budget.
 
-6. Budgets missed on the drawn cell
-===================================
+6. Budgets on the drawn cell
+============================
 
-Two of the plan's budgets, held as project rows, were met on the schematic and are missed
-on the extracted cell in the sign-off run of 2026-12-24. The locked rows over them are met.
-No attempt at either has been recorded yet, so both stand on the pending list.
+Two of the plan's budgets, held as project rows, were met on the schematic and missed on
+the extracted cell in the sign-off run of 2026-12-24 (19:42 UTC). The locked rows over
+them (2 mV and 25 ns) were met.
 
-- Supply step: 0.28 to 1.47 mV over the five samples at the three corners, against 1 mV
-  (the locked row allows 2 mV). The schematic gave at most 0.82 mV at 0.98 V, ss_cold.
-  The suspected cause is the drawn cell's unequal loads on outa and outb (section 1),
-  part of which is to VDD and so follows the supply; no run has separated it yet.
-- Decision time: 15.5 ns at ss_cold for trim setting 0 at the common mode of decision 1,
-  against 15 ns (the locked row allows 25 ns). The other settings decide within 9.4 ns,
-  and the trim rule takes setting 1 at that corner (9.4 ns). The schematic gave 12.7 ns.
+Decision time: 15.5 ns at ss_cold for trim setting 0 at the common mode of decision 1,
+against 15 ns; the other settings decided within 9.4 ns, and the schematic gave 12.7 ns.
+Scratch runs of comp_delay at ss_cold, setting 0, 0.50 V, on the extracted netlist with
+devices re-sized in it, gave 12.5 ns for a base pair of 0.4u/0.2u (from 0.3u/0.2u),
+15.4 ns for latch NMOS of 0.3 um length (from 0.4 um), and no decision at -1 mV for a
+pair of 0.16 um length, whose threshold moved to -2.2 mV. The base pair is now 0.4 um
+wide in the schematic and the layout, and the input row sits 0.05 um higher to keep the
+n-well space.
+
+Supply step: 0.28 to 1.47 mV over the five samples at the three corners, against 1 mV;
+the schematic gave at most 0.82 mV at 0.98 V, ss_cold. The shift is largest for the step
+down to 0.98 V and at the low trim settings. Three attempts were recorded, each a scratch
+run of comp_psr on sample 3 at ss_cold (the worst, 1.47 mV) on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Attempt
+     - shift_mv, sample 3, ss_cold
+   * - Every wiring capacitance of an a-side net set equal to its mirror's
+       (the mean of the two), to test the drawn cell's unequal loads on outa
+       and outb as the cause. Without mismatch the same change took the
+       shift from 0.34 to 0.16 mV.
+     - 1.53
+   * - Base pair 0.4u/0.2u (the present cell)
+     - 1.34
+   * - Base pair 0.4u/0.2u with 2 fF more on each X node, for more pre-gain
+     - 1.28
+   * - Base pair 0.4u/0.2u with latch NMOS of 1.2 um width (from 0.8 um)
+     - 1.34
+
+The unequal loads account for about half the shift of the nominal cell (0.34 to 0.16 mV)
+but not for that of the samples, which follows each sample's mismatch; more pre-gain or a
+larger latch moved it by a tenth at most. Neither the extra X-node load nor the larger
+latch was kept, since neither brought the row within reach and each adds load to the
+nodes that set the decision time. The row stays on the pending list with its best figure.

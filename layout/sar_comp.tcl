@@ -349,7 +349,7 @@ set dummy_pitch 0.69
 set rung_high   10.80
 
 # NMOS rows and the tracks between them
-set input_y     5.12
+set input_y     5.17
 set tail_y      5.75
 set s0_y        6.20
 set s1_y        6.65
@@ -468,7 +468,7 @@ proc half {names} {
     chain DN n -8.18 $input_y -1 0 0 {VSS {DN 0.3 0.3} VSS}
     chain DI n -1.24 $input_y -1 0 0 {VSS {DI 0.2 0.3} VSS}
     chain S1 n -6.73 $input_y -1 0 0 {s1 {M11 0.7 0.15 {} -0.2} ya {M12 0.3 0.3} s2} 1
-    chain C0 n -3.83 $input_y -1 0 0 {s0 {M10 1.0 0.15 {} -0.285} ya {M1 0.2 0.3} tail} 1
+    chain C0 n -3.83 $input_y -1 0 0 {s0 {M10 1.0 0.15 {} -0.285} ya {M1 0.2 0.4} tail} 1
     dummy_plate DN DN
     dummy_plate DI DI
 
