@@ -235,6 +235,15 @@ on come from the comparator study of section 3.
        current plot.
      - The searches keep their state in the constants plot (setplot const,
        then destroy all) or in string variables.
+   * - .ci/run took 1866 s on 8 cores (commit 0ba1b61), over the 30 minutes
+       that the work aims for.
+     - The power bench takes about 18 minutes on one core, and the sign-off
+       hands it out only after the conversion, noise, delay and supply-step
+       runs, about 8 minutes in.
+     - Not mended yet. Scratch runs of the power bench at tt: a step cap of
+       1 ns or 0.5 ns had not finished after 13 minutes, reltol 1e-3 stopped
+       with "timestep too small" on vdd at 0.91 us, and method=trap had not
+       finished after 17 minutes. The item is on the pending list.
 
 2. Supply step with mismatch
 ============================
@@ -481,7 +490,8 @@ devices re-sized in it, gave 12.5 ns for a base pair of 0.4u/0.2u (from 0.3u/0.2
 15.4 ns for latch NMOS of 0.3 um length (from 0.4 um), and no decision at -1 mV for a
 pair of 0.16 um length, whose threshold moved to -2.2 mV. The base pair is now 0.4 um
 wide in the schematic and the layout, and the input row sits 0.05 um higher to keep the
-n-well space.
+n-well space. The sign-off by .ci/run on commit 0ba1b61 then read 12.5 ns at ss_cold, 3.5 ns
+at tt and 1.8 ns at ff_hot, and the row is met.
 
 Supply step: 0.28 to 1.47 mV over the five samples at the three corners, against 1 mV;
 the schematic gave at most 0.82 mV at 0.98 V, ss_cold. The shift is largest for the step
@@ -506,7 +516,9 @@ run of comp_psr on sample 3 at ss_cold (the worst, 1.47 mV) on the extracted net
    * - Base pair 0.4u/0.2u with latch NMOS of 1.2 um width (from 0.8 um)
      - 1.34
 
-The unequal loads account for about half the shift of the nominal cell (0.34 to 0.16 mV)
+The same sign-off, with the 0.4 um pair, read 0.16 to 1.78 mV, two of the fifteen
+samples over 1 mV (sample 1 at tt, 1.34, and at ss_cold, 1.78); the wider pair moved
+sample 3 down and sample 1 up. The unequal loads account for about half the shift of the nominal cell (0.34 to 0.16 mV)
 but not for that of the samples, which follows each sample's mismatch; more pre-gain or a
 larger latch moved it by a tenth at most. Neither the extra X-node load nor the larger
 latch was kept, since neither brought the row within reach and each adds load to the

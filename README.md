@@ -33,72 +33,71 @@ with its own input RC, and so lowers the noise in eight steps.
 
 ## 2. Results
 
-Every figure below is from the sign-off run `signoff run signoff/dabsar.toml -j 6`,
-started 2026-12-24 19:42 UTC, unless the row names another run. The comparator is the
-extracted sar_comp (its layout drawn by layout/sar_comp.tcl, wiring capacitance only);
-the switches, drivers, CDAC and kit cells are simulated from their schematics, since
-they are not drawn yet. The verdict of that run was FAIL: every failing row but
-memory was on signoff/pending, and memory failed only because its figure, 0.0037 mV,
-looked to the command like a missing unit prefix. The bench is now marked as printing
-mV (its search resolution is 3.7 uV), and the two budget rows supply_step_budget and
-decision_budget were added after the run; both are on the pending list with the
-figures of this run.
+Every figure below is from the sign-off made by `.ci/run` on commit 0ba1b61 in a clean
+clone with an empty HOME, started 2026-12-24 21:29 UTC (`signoff run` on
+signoff/dabsar.toml and signoff/sar_comp.toml, side by side), unless the row names another
+run. The comparator is the extracted sar_comp (drawn by layout/sar_comp.tcl, wiring
+capacitance only); the switches, drivers, CDAC and kit cells are simulated from their
+schematics, since they are not drawn yet. dabsar ended SIGNOFF OPEN: 20 of 31 rows met,
+the model, logic and flow rows not built yet, and trim_range and supply_step_budget
+missed, all on signoff/pending; both planted faults were caught. sar_comp ended SIGNOFF
+PASS (DRC, LVS, extraction, comp_noise at three corners and its layout fault).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | codes: 8-bit codes against ideal at six levels | within 1 LSB8 | 0.83 | 0.00 | 0.83 | met |
-| codes_mismatch: samples 1 to 5 at tt | within 1 LSB8 | 0.83, 0, 0, 0.83, 0 | | | met |
-| comp_noise, the chosen setting | 0.25 to 0.6 LSB8 | 0.364 | 0.370 | 0.373 | met |
-| noise_trimmed | 0.34 to 0.41 LSB8 | 0.364 | 0.370 | 0.373 | met |
-| trim_step | at most 1.12 | 1.088 | 1.104 | 1.093 | met |
-| trim_range | at least 1.9 | 1.484 | 1.465 | 1.454 | missed, pending |
-| decision_time, slowest of every setting and case | at most 25 ns | | 15.5 | | met |
-| decision_budget (the plan's) | at most 15 ns | not run | 15.5 | not run | missed, pending |
-| supply_step, five samples | at most 2 mV | 0.41 to 1.28 | 0.59 to 1.47 | 0.28 to 1.22 | met |
+| codes_mismatch: samples 1 to 5 at tt | within 1 LSB8 | 0.83, 0.67, 0, 0, 0.83 | | | met |
+| comp_noise, the chosen setting | 0.25 to 0.6 LSB8 | 0.364 | 0.361 | 0.364 | met |
+| noise_trimmed | 0.34 to 0.41 LSB8 | 0.364 | 0.361 | 0.364 | met |
+| trim_step | at most 1.12 | 1.095 | 1.107 | 1.110 | met |
+| trim_range | at least 1.9 | 1.525 | 1.532 | 1.457 | missed, pending |
+| decision_time, slowest of every setting and case | at most 25 ns | | 12.5 | | met |
+| decision_budget (the plan's) | at most 15 ns | 3.5 | 12.5 | 1.8 | met |
+| supply_step, five samples | at most 2 mV | 0.28 to 1.34 | 0.16 to 1.78 | 0.16 to 0.97 | met |
 | supply_step_budget (the plan's) | at most 1 mV | same figures | | | missed, pending |
-| offset at decision 8, samples 1 to 5 | within 40 mV | 10.2, 1.7, 2.1, 7.9, 15.8 | | | met |
-| memory | at most 0.35 mV | 0 | 0.0037 | 0.0037 | met in figure, see above |
+| offset at decision 8, samples 1 to 5 | within 40 mV | 8.7, 5.3, 10.6, 2.4, 11.9 | | | met |
+| memory (the search resolves 3.7 uV) | at most 0.35 mV | 0.0037 | 0.0037 | 0.0037 | met |
 | q_held through reset | at least 0.95 V | 1.20 | 1.08 | 1.32 | met |
-| drift over decision 8 and the repeats | at most 0.05 LSB8 | 1.6e-6 | 2.3e-6 | 1.5e-5 | met |
-| drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 1.4e-5 | met |
-| cdac_gain | within 0.5 % | 0.014 | 0.044 | -0.023 | met |
-| power at 1 MS/s | at most 60 uW | 23.4 (VDD 20.4, VREF 3.0) | | | met |
+| drift over decision 8 and the repeats | at most 0.05 LSB8 | 1.4e-6 | 1.4e-6 | 1.3e-5 | met |
+| drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 1.3e-5 | met |
+| cdac_gain | within 0.5 % | 0.012 | 0.042 | -0.025 | met |
+| power at 1 MS/s | at most 60 uW | 23.9 (VDD 20.9, VREF 3.0) | | | met |
 
 The distances of the thresholds at the common modes of decisions 1 to 4 from that of
 decision 8, on the five samples at tt (budgets 10, 4, 2 and 1 mV):
 
 | Sample | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| decision 1, mV | 2.07 | 0.35 | 0.63 | 3.13 | 3.79 |
-| decision 2, mV | 0.63 | 0.16 | 0.78 | 1.68 | 1.37 |
-| decision 3, mV | 0.43 | 0.04 | 0.20 | 0.82 | 0.74 |
-| decision 4, mV | 0.16 | 0.04 | 0.12 | 0.39 | 0.35 |
+| decision 1, mV | 4.53 | 0.00 | 1.41 | 3.79 | 4.22 |
+| decision 2, mV | 0.86 | 1.33 | 0.39 | 1.48 | 1.64 |
+| decision 3, mV | 0.70 | 0.43 | 0.23 | 0.82 | 0.90 |
+| decision 4, mV | 0.23 | 0.23 | 0.08 | 0.35 | 0.39 |
 
-The supply step on each sample, mV (row at most 2, the plan's budget 1):
+The supply step on each sample, the largest over the eight trim settings, mV (row at
+most 2, the plan's budget 1):
 
 | Corner | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|
-| tt | 1.09 | 0.97 | 1.28 | 0.78 | 0.41 |
-| ss_cold | 1.41 | 1.16 | 1.47 | 0.97 | 0.59 |
-| ff_hot | 1.03 | 0.97 | 1.22 | 0.59 | 0.28 |
+| tt | 1.34 | 0.28 | 0.47 | 0.28 | 0.34 |
+| ss_cold | 1.78 | 0.16 | 0.53 | 0.47 | 0.41 |
+| ff_hot | 0.97 | 0.34 | 0.41 | 0.16 | 0.41 |
 
-The noise of every trim setting (comp_noise, .noise estimate at the integration-phase
+The noise of every trim setting (comp_noise, a .noise estimate at the integration-phase
 operating point, LSB8 rms) and the setting that the trim rule takes:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.409 | 0.370 | 0.354 | 0.332 | 0.320 | 0.296 | 0.292 | 0.279 | 1 |
-| tt | 0.474 | 0.440 | 0.415 | 0.382 | 0.364 | 0.342 | 0.334 | 0.319 | 4 |
-| ff_hot | 0.542 | 0.505 | 0.474 | 0.450 | 0.412 | 0.395 | 0.387 | 0.373 | 7 |
+| ss_cold | 0.399 | 0.361 | 0.341 | 0.314 | 0.293 | 0.279 | 0.274 | 0.261 | 1 |
+| tt | 0.449 | 0.410 | 0.385 | 0.364 | 0.339 | 0.317 | 0.310 | 0.294 | 3 |
+| ff_hot | 0.496 | 0.460 | 0.446 | 0.422 | 0.380 | 0.364 | 0.355 | 0.340 | 5 |
 
 The conversion at tt reads code8 242, 185, 142, 113, 70, 14 and code10 969, 743, 569,
 455, 281, 57 for inputs of +0.798, +0.404, +0.102, -0.102, -0.404 and -0.798 V. The
-drawn comparator covers 415.3 um2, with 70.0 fF of extracted wiring, and is clean in
-DRC and LVS (`signoff run signoff/sar_comp.toml -j 2`, 2026-12-24 19:29 UTC; that run
-failed only its planted layout fault, whose patch no longer applied to the re-routed
-layout and has since been renewed). The comparator study that chose this form, with the
-figures of each candidate, is in the design notes, section 3; the crossings of the
-ranges are in section 5.
+drawn comparator covers 415.3 um2 and is clean in DRC, in LVS and in the project's
+own rule script (LU.b and the wide-metal spaces). The comparator study that chose this
+form, with the figures of each candidate, is in the design notes, section 3; the
+crossings of the ranges (run before the base pair was widened) in section 5; the
+budgets missed on the drawn cell and their attempts in section 6.
 
 ![comparator layout](doc/sar_comp_layout.png)
 
@@ -109,7 +108,10 @@ library and converts the six static inputs on transistors at the typical corner,
 code8 and code10. `make test` builds everything from source (the comparator layout included),
 runs `signoff run` whole on each configuration in signoff/, the logic testbench, the project's
 layout rule script on the drawn comparator and the Python tests. CI runs `.ci/run`, which
-installs what it needs and calls `make test`.
+installs what it needs and calls `make test`. On this 8-core machine the run of section 2
+took 1866 s, over the 30 minutes that the work aims for: the power bench alone takes about
+18 minutes on one core, and the sign-off starts it only after the conversion, noise,
+delay and supply-step runs ahead of it have been handed out.
 
 | Target | What it does |
 |---|---|
@@ -174,22 +176,22 @@ counts the ones of decision 8 and the repeats.
 NTRIM2 to NTRIM0 are static. Each set bit enables one more branch of the comparator's
 pair, with its own input RC, and lowers the noise; setting 0 is the noisiest. The trim
 rule takes the setting whose noise lies nearest 0.37 LSB8 at the operating conditions:
-at the three sign-off corners it takes 4 at tt, 1 at ss_cold and 7 at ff_hot, and lands
-within 0.364 to 0.373 LSB8 (results, section 2). On a die, the same rule is applied to a
+at the three sign-off corners it takes 3 at tt, 1 at ss_cold and 5 at ff_hot, and lands
+within 0.361 to 0.364 LSB8 (results, section 2). On a die, the same rule is applied to a
 measured noise, for example the spread of the repeat count n on a held input.
 
 The noise follows the temperature at a fixed setting. comp_noise reruns the chosen
-setting at -20, 25 and 85 C at each corner's process and supply (sign-off run of
-2026-12-24):
+setting at -20, 25 and 85 C at each corner's process and supply (the sign-off of
+section 2):
 
 | Corner, setting | -20 C | 25 C | 85 C | Inside 0.34 to 0.41 LSB8, linear between the points |
 |---|---|---|---|---|
-| tt, setting 4 | 0.325 | 0.364 | 0.414 | -3 to 80 C |
-| ss_cold (1.08 V), setting 1 | 0.370 | 0.418 | 0.479 | -20 to 17 C |
-| ff_hot (1.32 V), setting 7 | 0.295 | 0.321 | 0.373 | 47 to 85 C |
+| tt, setting 3 | 0.327 | 0.364 | 0.412 | -4 to 82 C |
+| ss_cold (1.08 V), setting 1 | 0.361 | 0.402 | 0.456 | -20 to 34 C |
+| ff_hot (1.32 V), setting 5 | 0.291 | 0.316 | 0.363 | 56 to 85 C |
 
 The noise rises by about 0.2 % a kelvin. In each of the three cases a setting holds the
-band for at least 28 K away from the temperature at which it was chosen (inside -20 to
+band for at least 29 K away from the temperature at which it was chosen (inside -20 to
 85 C), so the setting is to be chosen again whenever the die temperature has moved by
 more than 25 K since the last choice. The supply's own effect on the noise at a fixed
 temperature was not run.
