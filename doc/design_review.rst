@@ -126,7 +126,7 @@ the last column is ``signoff run signoff/dabsar.toml`` on the present design.
        offsets from runs without mismatch, so it could not see this.
      - blocks codes_mismatch, enob and enob_gain
      - One noise level for all eleven decisions, trimmed. The noise comes from
-       an input RC, so the pair keeps a pre-gain near 4.
+       an input RC, so the pair keeps a pre-gain that divides the latch offset.
      - comp_offset and codes_mismatch on five samples (sign-off run)
    * - 13
      - An NMOS pair on a common mode rising to 0.95 V has a pre-gain 4 to 7
@@ -137,10 +137,11 @@ the last column is ``signoff run signoff/dabsar.toml`` on the present design.
        alternating bit directions (bit 6 rising, final common mode 0.651 V),
        where the same pair meets it; the rising path gave up to 22.5 mV.
      - comp_offset rows path_decision_1 to path_decision_4 on five samples
-       at every corner (sign-off run); the study in the design notes
+       at tt (sign-off run); the study in the design notes
    * - 14
      - A trim fixed at 25 C cannot follow temperature: kT alone moves the
-       noise from 0.307 to 0.446 LSB8 between -20 and 85 C.
+       noise from 0.307 to 0.446 LSB8 between -20 and 85 C (the review's
+       figures for the first cut).
      - enob and enob_gain fail on real parts
      - The setting is chosen at the operating conditions from the count
        statistics, after power-up and again after the temperature change
