@@ -15,6 +15,10 @@
 .param vcm=0.651 vdiff=0 dvdd=0
 .param tr2=0 tr1=0 tr0=0
 .param rhold=1e12 vxhold=0 vohold=0 vtailhold=0 clkhigh=1
+* The eight settings, then the chosen one at -20, 25 and 85 C. A bench that
+* needs only the trim rule's choice sets temperature_runs=0 after this line.
+.param temperature_runs=1
+.csparam runs={8+3*temperature_runs}
 
 * ---- supply and clock ----------------------------------------------------------
 vsup    vsup    0       {vdd+dvdd}
@@ -89,7 +93,7 @@ let chosen = 0
 let chosen_noise = 1
 let failed = 0
 let setting = 0
-repeat 11
+while setting < runs
   if setting < 8
     let code = setting
   else

@@ -72,19 +72,28 @@ save i(vsupply) i(vreference) valid c8_7 c8_0
 * With the default tolerances the solver stalled on vdd just after a clock
 * edge (at 0.13 to 1.97 us, wherever the run was changed); the absolute current
 * and voltage tolerances are eased to 0.1 nA and 10 uV, far under the
-* microamps and millivolts that this bench integrates.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-15
-tran 0.2n 2.05u uic
+* microamps and millivolts that this bench integrates. KLU solves the same
+* equations as the default sparse solver, faster on this netlist (131 s against
+* 156 s for the first 0.3 us in a scratch run at tt).
+option klu abstol=1e-10 vntol=1e-5 chgtol=1e-15
+tran 0.2n 1.15u uic
 
-* the first conversion settles the state after reset; the second is averaged
-meas tran supply_q   integ i(vsupply)    from=1u to=2u
-meas tran reference_q integ i(vreference) from=1u to=2u
-meas tran valid_high find v(valid) at=2.031u
+* Reset holds the counter at cycle 15, so conversion 1 tracks from the first
+* clock edge (62.5 ns, cycle 0) and registers its word in cycle 15 (1.0 us).
+* Once the input is tracked, a conversion at a constant input repeats itself
+* each microsecond, so one period averaged from mid-cycle 1 of conversion 1
+* (0.14 us, 15 ns after the clock edge; the supply and reference decoupling
+* settle in 0.1 and 1 ns) to mid-cycle 1 of conversion 2 gives the power of a
+* conversion. It takes in the word registered at 1.0 us, VALID and the tracking
+* that follows it.
+meas tran supply_q   integ i(vsupply)    from=0.14u to=1.14u
+meas tran reference_q integ i(vreference) from=0.14u to=1.14u
+meas tran valid_high find v(valid) at=1.031u
 let power_vdd_uw  = -supply_q * vdd_now / 1u * 1e6
 let power_vref_uw = -reference_q * vref_now / 1u * 1e6
 let power_uw      = power_vdd_uw + power_vref_uw
 if valid_high < vdd_now / 2
-  echo error: no valid word at the end of the second conversion
+  echo error: no valid word at the end of the first conversion
 end
 print power_uw power_vdd_uw power_vref_uw
 .endc

@@ -8,11 +8,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dabsar.measure import MeasureError, finite_figure, read_figures
+
 NOISE_DECK = Path("benches/comp_noise.sp")
 SETTINGS   = 8
 STDCELL    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# The trim rule needs only the eight settings; the comp_noise deck's reruns of
+# the chosen one at -20, 25 and 85 C are for its own row and the datasheet.
+RULE_ONLY = ".param temperature_runs=0"
+
 FAULT  = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Undefined parameter|Unable to open input file|^Warning from checkvalid", re.M)
 
@@ -23,30 +28,20 @@ class BenchError(Exception):
 
 # ---- figures -------------------------------------------------------------------
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"unreadable figure: {line.strip()}") from None
-    return values
-
-
 def chosen_setting(text):
-    """The setting that the trim rule chose in a comp_noise log."""
+    """The setting that the trim rule chose in a comp_noise log, and its noise in LSB8."""
     faults = FAULT.findall(text)
     if faults:
         raise BenchError("the noise run failed: " + " ".join("".join(fault) for fault in faults[:2]))
-    values = figures(text)
-    if "setting_chosen" not in values:
-        raise BenchError("the noise run printed no setting_chosen")
-    setting = values["setting_chosen"]
+    values = read_figures(text)
+    try:
+        setting = finite_figure(values, "setting_chosen")
+        noise = finite_figure(values, "noise_lsb8")
+    except MeasureError as error:
+        raise BenchError(f"the noise run: {error}") from None
     if setting != int(setting) or not 0 <= setting < SETTINGS:
         raise BenchError(f"setting_chosen = {setting} is no trim setting")
-    return int(setting), values
+    return int(setting), noise
 
 
 def trim_bits(setting):
@@ -98,7 +93,7 @@ def main(argv):
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; this runs as a signoff command bench") from None
 
-    noise_log = simulate(assemble(NOISE_DECK, header, netlist), folder, "noise")
+    noise_log = simulate(assemble(NOISE_DECK, header, netlist, [RULE_ONLY]), folder, "noise")
     setting, noise = chosen_setting(noise_log)
     bits = trim_bits(setting)
 
@@ -111,7 +106,7 @@ def main(argv):
 
     print(bench_log)
     print(f"setting_chosen = {setting}")
-    print(f"noise_at_setting = {noise['noise_lsb8']}")
+    print(f"noise_at_setting = {noise}")
 
 
 if __name__ == "__main__":

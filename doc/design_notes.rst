@@ -224,8 +224,9 @@ on come from the comparator study of section 3.
        reltol of 1e-3 or 5e-4, a shunt on every node and a 20 pF decoupling
        all failed.
      - The supplies ramp up over 10 ns, abstol is 0.1 nA and vntol 10 uV in
-       this bench only, and the power is averaged over the second conversion
-       (17 minutes at tt).
+       this bench only, and the power was averaged over the second conversion
+       (17 minutes at tt). The bench now averages one period from mid-cycle 1
+       of the first conversion (see the CI row below).
    * - A let with a comparison such as (case < 2) left its vector undefined
        in ngspice.
      - In .control, < and > in a let are read as redirection.
@@ -237,13 +238,33 @@ on come from the comparator study of section 3.
        then destroy all) or in string variables.
    * - .ci/run took 1866 s on 8 cores (commit 0ba1b61), over the 30 minutes
        that the work aims for.
-     - The power bench takes about 18 minutes on one core, and the sign-off
-       hands it out only after the conversion, noise, delay and supply-step
-       runs, about 8 minutes in.
-     - Not mended yet. Scratch runs of the power bench at tt: a step cap of
-       1 ns or 0.5 ns had not finished after 13 minutes, reltol 1e-3 stopped
-       with "timestep too small" on vdd at 0.91 us, and method=trap had not
-       finished after 17 minutes. The item is on the pending list.
+     - In the run on commit 6c12821 (1504 s) the power bench took 934 s
+       (2.05 us of transient with the logic on transistors), and the
+       sign-off hands out runs in the order of the rows: it started only
+       after the conversion, noise, delay and supply-step runs, 496 s in.
+       comp_delay at tt and ff_hot, 560 s each, started after the offset
+       rows, 611 s in.
+     - Scratch runs of the power bench at tt with a step cap of 1 ns or
+       0.5 ns had not finished after 13 minutes, reltol 1e-3 stopped with
+       "timestep too small" on vdd at 0.91 us, and method=trap had not
+       finished after 17 minutes. What shortened it: a conversion at a
+       constant input repeats itself once the input is tracked, so the bench
+       averages one period from mid-cycle 1 of the first conversion (0.14 to
+       1.14 us, 1.15 us of transient) with KLU. At tt it gave 23.93 uW, as
+       the second conversion had (23.93 uW), in 525 s (signoff sim, one run).
+       The project's decision_budget row now comes first among the project
+       rows, so comp_delay at tt and ff_hot starts beside the power bench;
+       the trim rule's noise run in comp_offset and comp_memory skips the
+       three temperature reruns (38 s in place of 57 s, same setting and
+       figures on samples 1 and 2).
+
+   * - One threshold search, sourced by comp_delay, comp_offset, comp_psr
+       and comp_memory, was tried in place of their four copies.
+     - ngspice loads a sourced file, and a script that it runs by name, as a
+       circuit of its own: in a scratch deck, after either one the listing
+       showed the script as the circuit, or the bench's own node was gone.
+     - Each plain deck keeps its own halving loop, in one form: tran 20p, Q
+       against QB at the reading time, the upper half kept when Q is high.
 
 2. Supply step with mismatch
 ============================

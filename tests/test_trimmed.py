@@ -21,18 +21,20 @@ def test_bits_of_each_setting():
 
 
 def test_chosen_setting_from_a_log():
-    setting, values = trimmed.chosen_setting("noise_setting_0 = 0.4\nsetting_chosen = 2.0000e+00\nnoise_lsb8 = 0.36\n")
+    setting, noise = trimmed.chosen_setting("noise_setting_0 = 0.4\nsetting_chosen = 2.0000e+00\nnoise_lsb8 = 0.36\n")
     assert setting == 2
-    assert values["noise_lsb8"] == 0.36
+    assert noise == 0.36
 
 
 def test_missing_or_garbled_setting_fails():
-    with pytest.raises(trimmed.BenchError, match="no setting_chosen"):
+    with pytest.raises(trimmed.BenchError, match="no line 'setting_chosen"):
         trimmed.chosen_setting("noise_lsb8 = 0.36\n")
     with pytest.raises(trimmed.BenchError, match="no trim setting"):
-        trimmed.chosen_setting("setting_chosen = 2.5\n")
-    with pytest.raises(trimmed.BenchError, match="unreadable"):
-        trimmed.chosen_setting("setting_chosen = 2..0\n")
+        trimmed.chosen_setting("setting_chosen = 2.5\nnoise_lsb8 = 0.36\n")
+    with pytest.raises(trimmed.BenchError, match="not a number"):
+        trimmed.chosen_setting("setting_chosen = 2..0\nnoise_lsb8 = 0.36\n")
+    with pytest.raises(trimmed.BenchError, match="no line 'noise_lsb8"):
+        trimmed.chosen_setting("setting_chosen = 2\n")
 
 
 def test_a_failed_noise_run_fails():
@@ -79,3 +81,22 @@ def test_outside_signoff_it_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(trimmed.BenchError, match="SIGNOFF_HEADER"):
         trimmed.main(["benches/comp_offset.sp"])
+
+
+def test_noise_run_takes_the_eight_settings_only(tmp_path, monkeypatch):
+    # the override must follow the deck's own default, since the last .param wins
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    decks = {}
+
+    def simulate(text, folder, name):
+        decks[name] = text
+        return "setting_chosen = 3\nnoise_lsb8 = 0.36\n" if name == "noise" else "offset_mv = 1\n"
+
+    monkeypatch.setattr(trimmed, "simulate", simulate)
+    trimmed.main(["benches/comp_offset.sp"])
+    lines = decks["noise"].splitlines()
+    assert lines.index(".param temperature_runs=1") < lines.index(trimmed.RULE_ONLY)
+    assert ".param tr2=0 tr1=1 tr0=1" in decks["comp_offset"].splitlines()
