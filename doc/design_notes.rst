@@ -256,7 +256,8 @@ on come from the comparator study of section 3.
        rows, so comp_delay at tt and ff_hot starts beside the power bench;
        the trim rule's noise run in comp_offset and comp_memory skips the
        three temperature reruns (38 s in place of 57 s, same setting and
-       figures on samples 1 and 2).
+       figures on samples 1 and 2). .ci/run on commit 4646838 then took
+       1315 s, and every figure of the README results rounds as before.
 
    * - One threshold search, sourced by comp_delay, comp_offset, comp_psr
        and comp_memory, was tried in place of their four copies.

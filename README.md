@@ -33,8 +33,8 @@ with its own input RC, and so lowers the noise in eight steps.
 
 ## 2. Results
 
-Every figure below is from the sign-off made by `.ci/run` on commit 0ba1b61 in a clean
-clone with an empty HOME, started 2026-12-24 21:29 UTC (`signoff run` on
+Every figure below is from the sign-off made by `.ci/run` on commit 4646838 in a clean
+clone with an empty HOME, started 2026-12-25 00:11 UTC (`signoff run` on
 signoff/dabsar.toml and signoff/sar_comp.toml, side by side), unless the row names another
 run. The comparator is the extracted sar_comp (drawn by layout/sar_comp.tcl, wiring
 capacitance only); the switches, drivers, CDAC and kit cells are simulated from their
@@ -109,9 +109,8 @@ code8 and code10. `make test` builds everything from source (the comparator layo
 runs `signoff run` whole on each configuration in signoff/, the logic testbench, the project's
 layout rule script on the drawn comparator and the Python tests. CI runs `.ci/run`, which
 installs what it needs and calls `make test`. On this 8-core machine the run of section 2
-took 1866 s, over the 30 minutes that the work aims for: the power bench alone takes about
-18 minutes on one core, and the sign-off starts it only after the conversion, noise,
-delay and supply-step runs ahead of it have been handed out.
+took 1315 s, under the 30 minutes that the work aims for; the three runs before it, with the
+power averaged over a second conversion, took 1504 to 1866 s (design notes, section 1).
 
 | Target | What it does |
 |---|---|
