@@ -8,10 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dabsar.measure import MeasureError, finite_figure, read_figures
+from dabsar.measure import TRIM_SETTINGS, MeasureError, finite_figure, read_figures
 
 NOISE_DECK = Path("benches/comp_noise.sp")
-SETTINGS   = 8
 STDCELL    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The trim rule needs only the eight settings; the comp_noise deck's reruns of
@@ -39,14 +38,14 @@ def chosen_setting(text):
         noise = finite_figure(values, "noise_lsb8")
     except MeasureError as error:
         raise BenchError(f"the noise run: {error}") from None
-    if setting != int(setting) or not 0 <= setting < SETTINGS:
+    if setting != int(setting) or not 0 <= setting < TRIM_SETTINGS:
         raise BenchError(f"setting_chosen = {setting} is no trim setting")
     return int(setting), noise
 
 
 def trim_bits(setting):
     """NTRIM2, NTRIM1, NTRIM0 of a setting."""
-    if not 0 <= setting < SETTINGS:
+    if not 0 <= setting < TRIM_SETTINGS:
         raise BenchError(f"{setting} is no trim setting")
     return (setting >> 2) & 1, (setting >> 1) & 1, setting & 1
 
