@@ -250,13 +250,15 @@ on come from the comparator study of section 3.
        finished after 17 minutes. What shortened it: a conversion at a
        constant input repeats itself once the input is tracked, so the bench
        averages one period from mid-cycle 1 of the first conversion (0.14 to
-       1.14 us, 1.15 us of transient) with KLU. At tt it gave 23.93 uW, as
-       the second conversion had (23.93 uW), in 525 s (signoff sim, one run).
+       1.14 us, 1.15 us of transient) with KLU. On the schematic at tt it
+       gave 23.93 uW in 525 s (one signoff sim run), as the second conversion
+       had in the sign-off of commit 6c12821 (23.93 uW).
        The project's decision_budget row now comes first among the project
        rows, so comp_delay at tt and ff_hot starts beside the power bench;
        the trim rule's noise run in comp_offset and comp_memory skips the
-       three temperature reruns (38 s in place of 57 s, same setting and
-       figures on samples 1 and 2). .ci/run on commit 4646838 then took
+       three temperature reruns (38 s in place of 57 s; a signoff sim run of
+       comp_offset on the extracted comparator gave samples 1 and 2 the
+       setting and figures of that sign-off). .ci/run on commit 4646838 then took
        1315 s, and every figure of the README results rounds as before.
 
    * - One threshold search, sourced by comp_delay, comp_offset, comp_psr
