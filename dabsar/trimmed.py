@@ -50,6 +50,11 @@ def trim_bits(setting):
     return (setting >> 2) & 1, (setting >> 1) & 1, setting & 1
 
 
+def noise_param(noise):
+    """The .param line that hands the chosen setting's noise, in LSB8 rms, to a bench."""
+    return f".param noise_chosen={noise:.6g}"
+
+
 # ---- deck assembly -------------------------------------------------------------
 
 def assemble(deck, header, netlist, extra=()):
@@ -97,7 +102,7 @@ def main(argv):
     bits = trim_bits(setting)
 
     # the bench's own trim defaults are overridden by the chosen setting
-    extra = [f".param tr2={bits[0]} tr1={bits[1]} tr0={bits[2]}"]
+    extra = [f".param tr2={bits[0]} tr1={bits[1]} tr0={bits[2]}", noise_param(noise)]
     bench_log = simulate(assemble(argv[0], header, netlist, extra), folder, Path(argv[0]).stem)
     faults = FAULT.findall(bench_log)
     if faults:

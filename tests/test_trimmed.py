@@ -100,3 +100,22 @@ def test_noise_run_takes_the_eight_settings_only(tmp_path, monkeypatch):
     lines = decks["noise"].splitlines()
     assert lines.index(".param temperature_runs=1") < lines.index(trimmed.RULE_ONLY)
     assert ".param tr2=0 tr1=1 tr0=1" in decks["comp_offset"].splitlines()
+
+
+def test_chosen_noise_reaches_the_bench(tmp_path, monkeypatch):
+    # comp_repeat sizes its injected noise from this line, after the deck's default of 0
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(cells)), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    decks = {}
+
+    def simulate(text, folder, name):
+        decks[name] = text
+        return "setting_chosen = 5\nnoise_lsb8 = 0.3641\n" if name == "noise" else "comp_repeat_done = 1\n"
+
+    monkeypatch.setattr(trimmed, "simulate", simulate)
+    trimmed.main(["benches/comp_repeat.sp"])
+    lines = decks["comp_repeat"].splitlines()
+    assert lines.index(".param noise_chosen=0 noise_on=0") < lines.index(".param noise_chosen=0.3641")
+    assert ".param tr2=1 tr1=0 tr0=1" in lines
