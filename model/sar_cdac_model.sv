@@ -1,0 +1,52 @@
+// ------------------------------------------------------------------------------
+// sar_cdac_model.sv  binary CDAC residue with monotonic switching
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sar_cdac_model (
+    input  logic       samp,
+    input  real        vheld,
+    input  logic [6:0] dp,
+    input  logic [6:0] dn,
+    output real        vresidue
+);
+
+    import sar_model_pkg::*;
+
+    // The plate is on VSS while its dp or dn is high (inverting driver).
+    function automatic real plate(input logic level);
+        return level ? 0.0 : vref;
+    endfunction
+
+    // ==========================================================================
+    // Plates at the sampling instant
+    // ==========================================================================
+
+    logic [6:0] start_p = '0;
+    logic [6:0] start_n = '0;
+
+    always @(negedge samp) begin
+        start_p = dp;
+        start_n = dn;
+    end
+
+    // ==========================================================================
+    // Residue
+    // ==========================================================================
+
+    // Each top plate holds 2^k Cu of bit k over 128 Cu; the top-plate parasitic
+    // takes the place of the dummy unit, so its error is the measured gain.
+    real weight;
+    real moved;
+
+    always @* begin
+        moved = 0.0;
+        for (int k = 0; k < 7; k++) begin
+            weight = (2.0 ** k) / 128.0 * (1.0 + cdac_gain_error_pct / 100.0);
+            moved += weight * ((plate(dp[k]) - plate(start_p[k])) - (plate(dn[k]) - plate(start_n[k])));
+        end
+        vresidue = vheld + moved;
+    end
+
+endmodule
