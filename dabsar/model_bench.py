@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  corner parameters into the model, ENOB out
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dabsar import analysis, model
+from dabsar.measure import MeasureError, finite_figure, read_figures, read_levels, read_trim
+from dabsar.trimmed import NOISE_DECK, RULE_ONLY, BenchError, FAULT, assemble, simulate, trim_bits
+
+ROOT            = Path(__file__).resolve().parent.parent
+THRESHOLD_DECK  = Path("benches/model_threshold.sp")
+COMPARATOR_DECK = Path("benches/model_comparator.sp")
+DRIFT_DECK      = Path("benches/drift.sp")
+CDAC_DECK       = Path("benches/cdac.sp")
+CONVERSION_DECK = Path("benches/conversion.sp")
+
+SAMPLES      = (1, 2, 3, 4, 5)
+SAMPLE_JOBS  = 3
+MODEL_SEED   = 1
+RIPPLE_MV    = 20.0
+MATCH_LEVELS = 6
+
+# the conversion bench runs at its own middle setting, and model_match follows it
+CONVERSION_TRIM = (0, 1, 1)
+
+THRESHOLD_FIGURES = [f"threshold_mv_{decision}" for decision in range(1, 9)]
+COMPARATOR_FIGURES = ("supply_mv_per_v", "memory_mv", "t_decide_ns", "tau_ns")
+
+
+# ---- decks at the corner ---------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise BenchError(", ".join(missing) + " not set; this runs as a signoff command bench")
+    return {name: os.environ[name] for name in names}
+
+
+def mismatch_header(text, seed):
+    """The corner's header with each model library's mismatch section and the sample's seed."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^\.lib\s+(\S+)\s+(\S+)\s*$", line)
+        if match:
+            library, section = match.groups()
+            wanted = f"{section}_mismatch"
+            if re.search(rf"(?im)^\s*\.lib\s+{re.escape(wanted)}\s*$", Path(library).read_text(errors="replace")):
+                line = f".lib {library} {wanted}"
+        elif re.match(r"(?i)^\.option", line):
+            if not re.search(r"(?i)\bseed=\d+", line):
+                raise BenchError("the corner header's .option line has no seed")
+            line = re.sub(r"(?i)\bseed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    if not any("_mismatch" in line for line in lines):
+        raise BenchError("no model library of the corner header has a mismatch section")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, header, netlist, folder, name, extra=()):
+    """A bench deck run at the corner in folder, with its figures, or BenchError."""
+    text = assemble(deck, header, netlist, extra)
+    text = text.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
+    log = simulate(text, folder, name)
+    faults = FAULT.findall(log)
+    if faults:
+        raise BenchError(f"{name} failed: " + " ".join("".join(fault) for fault in faults[:2]))
+    return log, read_figures(log)
+
+
+def figures_of(figures, names, run):
+    try:
+        return {name: finite_figure(figures, name) for name in names}
+    except MeasureError as error:
+        raise BenchError(f"{run}: {error}") from None
+
+
+def trim_params(bits):
+    return [f".param tr2={bits[0]} tr1={bits[1]} tr0={bits[2]}"]
+
+
+def thresholds(header, netlist, folder, name, bits):
+    """Thresholds at the common modes of decisions 1 to 8, in mV."""
+    _, figures = run_deck(THRESHOLD_DECK, header, netlist, folder, name, trim_params(bits))
+    values = figures_of(figures, THRESHOLD_FIGURES, name)
+    return [values[figure] for figure in THRESHOLD_FIGURES]
+
+
+def comparator(header, netlist, folder, bits):
+    """Supply sensitivity, memory and decision time at the final common mode."""
+    _, figures = run_deck(COMPARATOR_DECK, header, netlist, folder, "comparator", trim_params(bits))
+    return figures_of(figures, COMPARATOR_FIGURES, "comparator")
+
+
+def sample_thresholds(nominal, netlist, folder, bits):
+    """Thresholds of each fixed-seed mismatch sample, the runs side by side."""
+    def one(sample):
+        header = Path(folder) / f"header_{sample}.spice"
+        header.write_text(mismatch_header(nominal, sample))
+        return thresholds(header, netlist, folder, f"threshold_{sample}", bits)
+
+    with ThreadPoolExecutor(max_workers=SAMPLE_JOBS) as pool:
+        return dict(zip(SAMPLES, pool.map(one, SAMPLES)))
+
+
+def cdac_and_drift(header, netlist, folder, bits):
+    extra = [f".param ntrim2={bits[0]} ntrim1={bits[1]} ntrim0={bits[2]}"]
+    _, cdac = run_deck(CDAC_DECK, header, netlist, folder, "cdac", extra)
+    _, drift = run_deck(DRIFT_DECK, header, netlist, folder, "drift", extra)
+    values = figures_of(cdac, ["gain_error_pct"], "cdac")
+    values.update(figures_of(drift, ["drift_lsb8"], "drift"))
+    return {"cdac_gain_error_pct": values["gain_error_pct"], "drift_lsb8": values["drift_lsb8"]}
+
+
+def parameters(noise, threshold_mv, comparator_values, converter_values, env):
+    params = {"noise_lsb8": noise, "vdd": float(env["SIGNOFF_VDD"]), "vref": float(env["SIGNOFF_VREF"]),
+              "threshold_mv": threshold_mv}
+    params.update(comparator_values)
+    params.update(converter_values)
+    return analysis.check_params(params)
+
+
+def write_params(folder, name, params):
+    lines = [f"{key:<20} {value}" for key, value in params.items() if key != "threshold_mv"]
+    lines += [f"threshold_mv_{k:<7} {value}" for k, value in enumerate(params["threshold_mv"], 1)]
+    (Path(folder) / f"{name}.params").write_text("\n".join(lines) + "\n")
+
+
+# ---- model bench ---------------------------------------------------------------
+
+def model_bench(env):
+    header_path, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    nominal = Path(header_path).read_text()
+
+    # noise of every setting, and the setting a busy input's count picks
+    noise_log, _ = run_deck(NOISE_DECK, header_path, netlist, folder, "noise", [RULE_ONLY])
+    try:
+        noise_by_setting = read_trim(noise_log)
+    except MeasureError as error:
+        raise BenchError(f"noise: {error}") from None
+    base = analysis.ideal_params(analysis.DESIGN_NOISE_LSB8)
+    base.update(vdd=float(env["SIGNOFF_VDD"]), vref=float(env["SIGNOFF_VREF"]))
+    setting, fractions = model.choose_setting(base, noise_by_setting, seed=MODEL_SEED)
+    noise = noise_by_setting[setting]
+    bits = trim_bits(setting)
+    print(f"setting_chosen = {setting}")
+    print(f"noise_at_setting = {noise:.4f}")
+    for number, fraction in enumerate(fractions):
+        print(f"busy_fraction_{number} = {fraction:.4f}")
+
+    converter = cdac_and_drift(header_path, netlist, folder, bits)
+    comparator_values = comparator(header_path, netlist, folder, bits)
+    by_sample = sample_thresholds(nominal, netlist, folder, bits)
+
+    # one model run a mismatch sample, each on its own thresholds
+    results = []
+    for sample in SAMPLES:
+        params = parameters(noise, by_sample[sample], comparator_values, converter, env)
+        write_params(folder, f"sample_{sample}", params)
+
+        quiet = model.convert_sine(params, seed=MODEL_SEED)
+        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV)
+        expected = analysis.sndr_db(params)
+        result = {
+            "enob":             quiet["enob"],
+            "enob8":            quiet["enob8"],
+            "enob_gain":        quiet["enob"] - quiet["enob8"],
+            "sndr_error_db":    abs(quiet["sndr_db"] - expected),
+            "ripple_enob_loss": quiet["enob"] - rippled["enob"],
+        }
+        results.append(result)
+        thresholds = " ".join(f"{value:.3f}" for value in params["threshold_mv"])
+        print(f"sample {sample}: thresholds {thresholds} mV, supply {params['supply_mv_per_v']:.3f} mV/V,"
+              f" memory {params['memory_mv']:.4f} mV, SNDR {quiet['sndr_db']:.2f} dB (analysis {expected:.2f}),"
+              f" ENOB {quiet['enob']:.3f}, code8 {quiet['enob8']:.3f}, with ripple {rippled['enob']:.3f}")
+
+    # the worst sample of each figure
+    print(f"enob = {min(result['enob'] for result in results):.4f}")
+    print(f"enob8 = {min(result['enob8'] for result in results):.4f}")
+    print(f"enob_gain = {min(result['enob_gain'] for result in results):.4f}")
+    print(f"sndr_error_db = {max(result['sndr_error_db'] for result in results):.4f}")
+    print(f"ripple_enob_loss = {max(result['ripple_enob_loss'] for result in results):.4f}")
+
+
+# ---- model against the transistors ---------------------------------------------
+
+def match_bench(env):
+    header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+
+    conversion_log, _ = run_deck(CONVERSION_DECK, header, netlist, folder, "conversion")
+    try:
+        volts, codes, _, _ = read_levels(conversion_log, MATCH_LEVELS)
+    except MeasureError as error:
+        raise BenchError(f"conversion: {error}") from None
+
+    threshold_mv = thresholds(header, netlist, folder, "threshold", CONVERSION_TRIM)
+    comparator_values = comparator(header, netlist, folder, CONVERSION_TRIM)
+    converter = cdac_and_drift(header, netlist, folder, CONVERSION_TRIM)
+    params = parameters(0.0, threshold_mv, comparator_values, converter, env)
+    write_params(folder, "nominal", params)
+    modelled = model.convert_levels(params, volts)
+
+    matched = 0
+    for level, (volt, code, (code8, _)) in enumerate(zip(volts, codes, modelled), 1):
+        matched += code == code8
+        print(f"level {level}: {volt:+.5f} V, transistors {code}, model {code8}")
+    print(f"levels_matched = {matched}")
+
+
+COMMANDS = {"model": model_bench, "match": match_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        raise BenchError("usage: python3 -m dabsar.model_bench model | match")
+    COMMANDS[argv[0]](environment())
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
