@@ -268,6 +268,30 @@ on come from the comparator study of section 3.
        showed the script as the circuit, or the bench's own node was gone.
      - Each plain deck keeps its own halving loop, in one form: tran 20p, Q
        against QB at the reading time, the upper half kept when Q is high.
+   * - The first threshold-tracking deck for the model (twelve segments of
+       thirteen halvings, tran 50p) was still in its transient after 2.5
+       minutes at tt, and then read every segment at the wrong time.
+     - A tstep of 50p caps the step at 50 ps over 12 us. The segment starts
+       were computed in a let with < and >, read as redirection, and decision
+       8's threshold was kept in the tran plot, which destroy all removed, so
+       the decision-time cases ran at the deck's default inputs.
+     - The deck was split: model_threshold tracks decisions 1 to 8 on each
+       mismatch sample (the first segment nine halvings of 40 mV, each later one
+       seven halvings of 10 mV from where the last ended, 66 periods, 37 s at
+       tt in a scratch run), and model_comparator holds supply, memory and
+       decision time at the nominal sample. The lets use lt, gt and eq, and
+       the threshold is kept as a string. Two scratch runs of the old form
+       with tstep 0.5n and 2n took 130 s and 119 s and gave thresholds
+       within 0.14 mV of each other, so the step cap is not what sets the
+       time, and a threshold repeats to about 0.2 mV (0.03 LSB8).
+   * - The flow's timing script crashed OpenSTA (signal 11 in
+       Properties::getProperty) after the setup report.
+     - The slack was read from a path end after report_checks had run its
+       own path search, which frees the path ends found before it.
+     - The slack is read first and the report printed after it. The routed
+       sar_ctrl then gave 2.941 ns setup slack (slow, 5 % derate), 0.091 ns
+       hold slack (fast) and no routing violation, in a scratch run of
+       scripts/flow.sh (3.6 minutes).
 
 2. Supply step with mismatch
 ============================
