@@ -18,7 +18,7 @@ CONFIG       := signoff/dabsar.toml
 STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL          := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlist cosim synth logic typical clock-threshold corners crossings core test clean
+.PHONY: all netlist cosim synth logic typical clock-threshold corners crossings core model test clean
 
 all: netlist cosim synth build/layout/sar_comp.gds
 
@@ -109,6 +109,12 @@ build/layout/sar_comp.gds: layout/sar_comp.tcl
 
 doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
+
+# ---- model -------------------------------------------------------------------
+# SNDR of the model and the analysis against comparator noise, printed and
+# plotted to doc/sndr_vs_noise.png; ARGS='--nsr 0,1,2,3' picks the repeat counts.
+model:
+	$(PYTHON) -m dabsar.model $(ARGS)
 
 # ---- sign-off and tests --------------------------------------------------------
 # The configurations run side by side, each into its own log, printed in turn.

@@ -134,11 +134,11 @@ def code_probability(params, volts, repeats=MAX_REPEATS):
     memory = params["memory_mv"] * 1e-3
     drift = params["drift_lsb8"] * LSB8
 
-    # Memory is taken as hysteresis: the threshold moves by half of memory_mv
-    # towards the previous decision, which favours repeating it. The bench
-    # gives only its size, and this is the sign that costs resolution.
+    # memory_mv is the threshold after a 1 less that after a 0, signed as the
+    # model's comparator and the threshold bench take it. A negative value is
+    # hysteresis and favours repeating the previous decision.
     def hysteresis(previous):
-        return memory * (previous - 0.5)
+        return -memory * (previous - 0.5)
 
     # Search: decision 1 follows the previous conversion's last repeat, taken
     # as either with equal weight

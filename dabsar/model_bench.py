@@ -136,6 +136,7 @@ def write_params(folder, name, params):
 def model_bench(env):
     header_path, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     nominal = Path(header_path).read_text()
+    model_folder = Path(folder) / "model"
 
     # noise of every setting, and the setting a busy input's count picks
     noise_log, _ = run_deck(NOISE_DECK, header_path, netlist, folder, "noise", [RULE_ONLY])
@@ -145,13 +146,13 @@ def model_bench(env):
         raise BenchError(f"noise: {error}") from None
     base = analysis.ideal_params(analysis.DESIGN_NOISE_LSB8)
     base.update(vdd=float(env["SIGNOFF_VDD"]), vref=float(env["SIGNOFF_VREF"]))
-    setting, fractions = model.choose_setting(base, noise_by_setting, seed=MODEL_SEED)
+    setting, fractions = model.choose_setting(base, noise_by_setting, seed=MODEL_SEED, folder=model_folder)
     noise = noise_by_setting[setting]
     bits = trim_bits(setting)
     print(f"setting_chosen = {setting}")
     print(f"noise_at_setting = {noise:.4f}")
     for number, fraction in enumerate(fractions):
-        print(f"busy_fraction_{number} = {fraction:.4f}")
+        print(f"busy_fraction_setting_{number} = {fraction:.4f}")
 
     converter = cdac_and_drift(header_path, netlist, folder, bits)
     comparator_values = comparator(header_path, netlist, folder, bits)
@@ -163,8 +164,8 @@ def model_bench(env):
         params = parameters(noise, by_sample[sample], comparator_values, converter, env)
         write_params(folder, f"sample_{sample}", params)
 
-        quiet = model.convert_sine(params, seed=MODEL_SEED)
-        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV)
+        quiet = model.convert_sine(params, seed=MODEL_SEED, folder=model_folder)
+        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV, folder=model_folder)
         expected = analysis.sndr_db(params)
         result = {
             "enob":             quiet["enob"],
@@ -203,7 +204,7 @@ def match_bench(env):
     converter = cdac_and_drift(header, netlist, folder, CONVERSION_TRIM)
     params = parameters(0.0, threshold_mv, comparator_values, converter, env)
     write_params(folder, "nominal", params)
-    modelled = model.convert_levels(params, volts)
+    modelled = model.convert_levels(params, volts, folder=Path(folder) / "model")
 
     matched = 0
     for level, (volt, code, (code8, _)) in enumerate(zip(volts, codes, modelled), 1):

@@ -14,11 +14,6 @@ module sar_cdac_model (
 
     import sar_model_pkg::*;
 
-    // The plate is on VSS while its dp or dn is high (inverting driver).
-    function automatic real plate(input logic level);
-        return level ? 0.0 : vref;
-    endfunction
-
     // ==========================================================================
     // Plates at the sampling instant
     // ==========================================================================
@@ -37,14 +32,16 @@ module sar_cdac_model (
 
     // Each top plate holds 2^k Cu of bit k over 128 Cu; the top-plate parasitic
     // takes the place of the dummy unit, so its error is the measured gain.
+    // A plate sits on VSS while its dp or dn is high (inverting driver), so a
+    // bit that leaves its start moves its plate by -vref (dp rising) or +vref.
     real weight;
     real moved;
 
     always @* begin
         moved = 0.0;
         for (int k = 0; k < 7; k++) begin
-            weight = (2.0 ** k) / 128.0 * (1.0 + cdac_gain_error_pct / 100.0);
-            moved += weight * ((plate(dp[k]) - plate(start_p[k])) - (plate(dn[k]) - plate(start_n[k])));
+            weight = (1 << k) / 128.0 * (1.0 + cdac_gain_error_pct / 100.0);
+            moved += weight * vref * ((int'(start_p[k]) - int'(dp[k])) - (int'(start_n[k]) - int'(dn[k])));
         end
         vresidue = vheld + moved;
     end

@@ -21,11 +21,13 @@ module sar_comp_model (
     // ==========================================================================
 
     realtime rise_last = 0.0;
+    realtime rise_now;
     realtime period    = 0.0;
 
     always @(posedge clk) begin
-        period    = $realtime - rise_last;
-        rise_last = $realtime;
+        rise_now  = $realtime;
+        period    = rise_now - rise_last;
+        rise_last = rise_now;
     end
 
     // ==========================================================================

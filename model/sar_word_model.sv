@@ -25,7 +25,6 @@ module sar_word_model (
     // always runs three repeats, so with fewer the model ignores the last ones.
     integer      index = 0;
     logic [1:11] decisions = '0;
-    logic [2:0]  ones = '0;
 
     initial count = '0;
 
@@ -35,11 +34,9 @@ module sar_word_model (
         end else begin
             index++;
             decisions[index] = dec;
-            if (index == 11) begin
-                count <= 3'(decisions[8]) + decisions[9] + decisions[10] + decisions[11];
-                ones  <= 3'(decisions[8]) + (repeats > 0 ? decisions[9] : 1'b0)
+            if (index == 11)
+                count <= 3'(decisions[8]) + (repeats > 0 ? decisions[9] : 1'b0)
                          + (repeats > 1 ? decisions[10] : 1'b0) + (repeats > 2 ? decisions[11] : 1'b0);
-            end
         end
 
     // ==========================================================================
@@ -49,7 +46,7 @@ module sar_word_model (
     // code10 = 8m + 4 + T[n], registered on the same edge as code8
     logic [9:0] code10_table;
 
-    assign code10_table = 10'(8 * code8[7:1] + 4 + (levels_given ? levels[ones] : 0));
+    assign code10_table = 10'(8 * code8[7:1] + 4 + (levels_given ? levels[count] : 0));
     assign code10       = repeats == 3 ? code10_ctrl : code10_table;
 
     always @(negedge clk)

@@ -90,19 +90,24 @@ module tb_model;
     // ==========================================================================
 
     // Each is set half a period ahead for the edge that uses it: vin for the
-    // sampling on a rising edge, vdd for a decision on a falling edge.
+    // sampling on a rising edge, vdd for a decision on a falling edge. The
+    // sine is worked out only while the input is tracked, and the supply only
+    // under ripple, because each system call slows the run noticeably.
     real record;
 
     always @(negedge clk)
-        if (!static_levels) begin
+        if (!static_levels && dut.samp) begin
             record = conversions * CONVERSION;
             vin = amplitude * $sin(TWO_PI * cycles * ($realtime + PERIOD / 2) / record);
         end
 
-    always @(posedge clk) begin
-        record = conversions * CONVERSION;
-        vdd = sar_model_pkg::vdd_nominal + 1e-3 * ripple_mv * $sin(TWO_PI * ripple_cycles * ($realtime + PERIOD / 2) / record);
-    end
+    always @(posedge clk)
+        if (ripple_mv == 0.0) begin
+            vdd = sar_model_pkg::vdd_nominal;
+        end else begin
+            record = conversions * CONVERSION;
+            vdd = sar_model_pkg::vdd_nominal + 1e-3 * ripple_mv * $sin(TWO_PI * ripple_cycles * ($realtime + PERIOD / 2) / record);
+        end
 
     // ==========================================================================
     // Words

@@ -183,13 +183,17 @@ def test_threshold_raised_on_decision_8_halves_the_codes():
 # ==============================================================================
 
 def test_memory_as_hysteresis_costs_gain():
-    # 0.2 LSB8 of hysteresis at the design noise takes the gain below 0.5 bit
+    # 0.2 LSB8 of hysteresis (threshold after a 1 below that after a 0) at the
+    # design noise takes the gain below 0.5 bit, and the other sign does not
     params = analysis.ideal_params(0.37)
     plain = analysis.evaluate(params)
-    params["memory_mv"] = 0.2 * LSB8 * 1e3
+    params["memory_mv"] = -0.2 * LSB8 * 1e3
     sticky = analysis.evaluate(params)
+    params["memory_mv"] = 0.2 * LSB8 * 1e3
+    alternating = analysis.evaluate(params)
     assert plain["gain"] > 0.52
     assert sticky["gain"] < 0.5
+    assert alternating["gain"] > plain["gain"]
 
 
 def test_cdac_gain_error_of_one_percent_moves_the_top_code():
