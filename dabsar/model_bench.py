@@ -23,6 +23,10 @@ SAMPLES      = (1, 2, 3, 4, 5)
 SAMPLE_JOBS  = 3
 MODEL_SEED   = 1
 RIPPLE_MV    = 20.0
+
+# enob_gain is a difference of two ENOBs from one record; at 4096 conversions
+# five seeds on one sample spread 0.49 to 0.53, at 16384 conversions 0.50 to 0.52
+ROW_CONVERSIONS = 16384
 MATCH_LEVELS = 6
 
 # the conversion bench runs at its own middle setting, and model_match follows it
@@ -164,8 +168,9 @@ def model_bench(env):
         params = parameters(noise, by_sample[sample], comparator_values, converter, env)
         write_params(folder, f"sample_{sample}", params)
 
-        quiet = model.convert_sine(params, seed=MODEL_SEED, folder=model_folder)
-        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV, folder=model_folder)
+        quiet = model.convert_sine(params, seed=MODEL_SEED, conversions=ROW_CONVERSIONS, folder=model_folder)
+        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV, conversions=ROW_CONVERSIONS,
+                                     folder=model_folder)
         expected = analysis.sndr_db(params)
         result = {
             "enob":             quiet["enob"],
