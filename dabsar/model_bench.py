@@ -24,9 +24,12 @@ SAMPLE_JOBS  = 3
 MODEL_SEED   = 1
 RIPPLE_MV    = 20.0
 
-# enob_gain is a difference of two ENOBs from one record; at 4096 conversions
-# five seeds on one sample spread 0.49 to 0.53, at 16384 conversions 0.50 to 0.52
-ROW_CONVERSIONS = 16384
+# enob_gain is a difference of two ENOBs from one record. On one sample, five
+# seeds spread 0.49 to 0.53 at 4096 conversions and 0.50 to 0.52 at 16384; at
+# 65536 seed 1 lands within 0.001 of the analysis. The ripple loss is a
+# difference of two runs on the same draws, so 16384 serve it.
+ROW_CONVERSIONS    = 65536
+RIPPLE_CONVERSIONS = 16384
 MATCH_LEVELS = 6
 
 # the conversion bench runs at its own middle setting, and model_match follows it
@@ -162,28 +165,40 @@ def model_bench(env):
     comparator_values = comparator(header_path, netlist, folder, bits)
     by_sample = sample_thresholds(nominal, netlist, folder, bits)
 
-    # one model run a mismatch sample, each on its own thresholds
-    results = []
-    for sample in SAMPLES:
-        params = parameters(noise, by_sample[sample], comparator_values, converter, env)
+    # the model on each sample's own thresholds, the samples side by side
+    by_params = {sample: parameters(noise, by_sample[sample], comparator_values, converter, env)
+                 for sample in SAMPLES}
+    for sample, params in by_params.items():
         write_params(folder, f"sample_{sample}", params)
 
-        quiet = model.convert_sine(params, seed=MODEL_SEED, conversions=ROW_CONVERSIONS, folder=model_folder)
-        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV, conversions=ROW_CONVERSIONS,
-                                     folder=model_folder)
+    def run(sample):
+        params, runs = by_params[sample], model_folder / f"sample_{sample}"
+        quiet = model.convert_sine(params, seed=MODEL_SEED, conversions=ROW_CONVERSIONS, folder=runs)
+        level = model.convert_sine(params, seed=MODEL_SEED, conversions=RIPPLE_CONVERSIONS, folder=runs)
+        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV,
+                                     conversions=RIPPLE_CONVERSIONS, folder=runs)
+        return quiet, level, rippled
+
+    with ThreadPoolExecutor(max_workers=SAMPLE_JOBS) as pool:
+        runs = dict(zip(SAMPLES, pool.map(run, SAMPLES)))
+
+    results = []
+    for sample in SAMPLES:
+        params = by_params[sample]
+        quiet, level, rippled = runs[sample]
         expected = analysis.sndr_db(params)
-        result = {
+        results.append({
             "enob":             quiet["enob"],
             "enob8":            quiet["enob8"],
             "enob_gain":        quiet["enob"] - quiet["enob8"],
             "sndr_error_db":    abs(quiet["sndr_db"] - expected),
-            "ripple_enob_loss": quiet["enob"] - rippled["enob"],
-        }
-        results.append(result)
+            "ripple_enob_loss": level["enob"] - rippled["enob"],
+        })
         thresholds = " ".join(f"{value:.3f}" for value in params["threshold_mv"])
         print(f"sample {sample}: thresholds {thresholds} mV, supply {params['supply_mv_per_v']:.3f} mV/V,"
               f" memory {params['memory_mv']:.4f} mV, SNDR {quiet['sndr_db']:.2f} dB (analysis {expected:.2f}),"
-              f" ENOB {quiet['enob']:.3f}, code8 {quiet['enob8']:.3f}, with ripple {rippled['enob']:.3f}")
+              f" ENOB {quiet['enob']:.3f}, code8 {quiet['enob8']:.3f},"
+              f" ripple loss {level['enob'] - rippled['enob']:.3f}")
 
     # the worst sample of each figure
     print(f"enob = {min(result['enob'] for result in results):.4f}")
