@@ -116,6 +116,23 @@ doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
 model:
 	$(PYTHON) -m dabsar.model $(ARGS)
 
+# ---- input dither demonstration and datasheet ---------------------------------
+# Outside CI. Each noise level is one run of the converter on transistors, and
+# the runs go one at a time to keep to one core.
+SR_NOISE   := 0,0.3,1.6
+SR_COMMAND := signoff sim $(CONFIG) sr_demo --corner tt --samples 0 --at noise_lsb8=$(SR_NOISE) -j 1
+SR_RUNS    := build/signoff/dabsar.sim.sr_demo/spec/sr_demo
+
+.PHONY: sr-demo datasheet
+
+sr-demo: netlist cosim
+	$(SR_COMMAND)
+	$(PYTHON) -m dabsar.dither report $(SR_RUNS) --command "$(SR_COMMAND)"
+
+# Reads the last sign-off in build/signoff; make model draws doc/sndr_vs_noise.png.
+datasheet: doc/sar_comp_layout.png
+	$(PYTHON) scripts/datasheet.py
+
 # ---- sign-off and tests --------------------------------------------------------
 # The configurations run side by side, each into its own log, printed in turn.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
