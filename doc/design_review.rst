@@ -61,25 +61,27 @@ that covers it. A case whose bench is not built yet is listed in signoff/pending
      - the technique is never shown on transistors
      - A comp_repeat bench with a fresh seeded noise sample each period;
        sr_demo stays as the input-dither demonstration.
-     - pending (comp_repeat, sr_demo)
+     - comp_repeat (repeat_binomial, sign-off run); make sr-demo, recorded in
+       the input dither demonstration
    * - 6
      - Memory, kickback and leakage had budgets but no bench and no model
        term. 1.4 mV of memory drops the gain to 0.48 bit with CI green.
      - the technique can fail with CI green
      - comp_memory and drift benches, and model terms for both.
-     - comp_memory (memory_mv); drift and the model are pending
+     - comp_memory (memory_mv), drift (drift_lsb8), and the model bench,
+       which takes both at every corner (enob_gain, sign-off run)
    * - 7
      - Top-plate leakage was budgeted at 1.32 V, but the off PMOS switch
        leaks most at ff, 85 C and 1.08 V.
      - costs margin
      - Budget at ff, 85 C, 1.08 V inside the drift budget.
-     - pending (drift bench at that crossing)
+     - drift_leakage, drift at ff_hot and 1.08 V (sign-off run)
    * - 8
      - The first ENOB budget lines could not both hold at the edges of the
        first noise window.
      - costs margin
      - Budgets recomputed for the two-mode comparator.
-     - pending (the model at every corner)
+     - enob and enob_gain from the model bench at every corner (sign-off run)
    * - 9
      - Drivers built from unit inverters made CI need 60 to 170 CPU minutes.
      - costs CI time
@@ -185,3 +187,19 @@ the last column is ``signoff run signoff/dabsar.toml`` on the present design.
        extracted sar_comp.
      - sar_comp's layout key in signoff/dabsar.toml; comp_noise on the
        extracted cell in signoff/sar_comp.toml (sign-off run)
+   * - 18
+     - The model bench on 4096 conversions read enob_gain 0.49 at tt and
+       ss_cold on sample 1, while the analysis of the same parameters gave
+       0.516 and 0.507. The ceiling of the scheme at the trimmed noise is
+       0.54, and decision 1's threshold sits up to 10 mV from decision 8's.
+     - a row judged on the spread of its own estimate
+     - The row figures come from 65536 conversions, where seed 1 lands within
+       0.001 bit of the analysis; enob_gain stays a thin margin.
+     - model bench at every corner (enob_gain, model_tracks_analysis)
+   * - 19
+     - The stretch row enob_typ asks for 7.9 bit, above the 7.84 bit at which
+       the analysis of an ideal converter peaks (0.24 LSB8 of noise).
+     - a stretch row out of reach of the scheme
+     - None in the design; the row stays printed, and the list of open items
+       names it.
+     - model bench at tt (enob_typ, stretch)
