@@ -188,10 +188,11 @@ the last column is ``signoff run signoff/dabsar.toml`` on the present design.
      - sar_comp's layout key in signoff/dabsar.toml; comp_noise on the
        extracted cell in signoff/sar_comp.toml (sign-off run)
    * - 18
-     - The model bench on 4096 conversions read enob_gain 0.49 at tt and
-       ss_cold on sample 1, while the analysis of the same parameters gave
-       0.516 and 0.507. The ceiling of the scheme at the trimmed noise is
-       0.54, and decision 1's threshold sits up to 10 mV from decision 8's.
+     - The model bench read enob_gain 0.49 on sample 1 at tt (4096
+       conversions) and at ss_cold (16384), while the analysis of the same
+       parameters gave 0.516 and 0.507. The ceiling of the scheme at the
+       trimmed noise is 0.54, and decision 1's threshold sits up to 10 mV
+       from decision 8's.
      - a row judged on the spread of its own estimate
      - The row figures come from 65536 conversions, where seed 1 lands within
        0.001 bit of the analysis; enob_gain stays a thin margin.
