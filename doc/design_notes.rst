@@ -292,6 +292,27 @@ on come from the comparator study of section 3.
        sar_ctrl then gave 2.941 ns setup slack (slow, 5 % derate), 0.091 ns
        hold slack (fast) and no routing violation, in a scratch run of
        scripts/flow.sh (3.6 minutes).
+   * - The model bench missed enob_gain: 0.4924 at tt (4096 conversions)
+       and 0.4912 at ss_cold (16384), both on sample 1, in signoff sim runs
+       on the extracted comparator.
+     - The figure is the difference of two ENOBs from one record. On sample
+       1's parameters at tt, seeds 1 to 5 gave 0.492 to 0.530 at 4096
+       conversions and 0.502 to 0.521 at 16384, and seed 1 is the lowest.
+       The analysis of the same parameters gives 0.516 (tt) and 0.507
+       (ss_cold). The ceiling at the trimmed noise is 0.54 for ideal
+       thresholds.
+     - The row figures come from 65536 conversions, where seed 1 gave
+       0.516 and 0.507, as the analysis does. The five samples run side by
+       side, three at a time; ff_hot then gave enob_gain 0.519 and
+       sndr_error_db 0.019 in 8.2 minutes (signoff sim).
+   * - model_match converted level 1 (+0.79805 V) to 241 in the model and
+       242 on transistors at tt, 5 of 6 levels matched.
+     - The transistor conversion leaves a residue of -10.0 mV at decision 8
+       there, against 3.5 to 3.7 mV at the other levels, so its sampling
+       error near full scale (the codes row reads 0.83 LSB8 at tt) is about
+       1 LSB8. The model takes the CDAC gain from the MSB step only, and
+       every level sits on a code8 transition.
+     - None in the model; the row asks for 5 of 6 and is met.
 
 2. Supply step with mismatch
 ============================
