@@ -310,8 +310,8 @@ on come from the comparator study of section 3.
      - The transistor conversion leaves a residue of -10.0 mV at decision 8
        there, against 3.5 to 3.7 mV at the other levels, so its sampling
        error near full scale (the codes row reads 0.83 LSB8 at tt) is about
-       1 LSB8. The model takes the CDAC gain from the MSB step only, and
-       every level sits on a code8 transition.
+       1 LSB8. The model takes the CDAC gain from the MSB step only, so an
+       error of the sampling near full scale does not reach it.
      - None in the model; the row asks for 5 of 6 and is met.
 
 2. Supply step with mismatch
