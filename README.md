@@ -121,12 +121,16 @@ power averaged over a second conversion, took 1504 to 1866 s (design notes, sect
 | `make crossings` | the shortest bench of each block at the crossings of the ranges |
 | `make clock-threshold` | the conversion with the clock bridge at 0.3 and 0.7 of VDD, codes compared |
 | `make logic` | the self-checking Icarus testbench of sar_ctrl |
+| `make model ARGS='--nsr 0,1,2,3'` | SNDR of the model and of the analysis against comparator noise for 0 to 3 repeats, printed and plotted to doc/sndr_vs_noise.png |
+| `make sr-demo` | the converter on transistors with seeded noise at its input, recorded in doc/sr_demo.rst (about 12 minutes) |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make test` |
 
 The project needs the sign-off command `signoff` on the PATH. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 list in signoff/pending. The other tools are ngspice 45 with XSPICE and d_cosim, xschem,
 Magic, Netgen, KLayout (its Python module for the rule script), Verilator, Yosys, Icarus
-Verilog, Python 3 with pytest, and the IHP SG13G2 PDK under PDK_ROOT.
+Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (the flow of sar_ctrl), Python 3
+with NumPy, matplotlib and pytest, and the IHP SG13G2 PDK under PDK_ROOT.
 
 ## 4. Ports
 
@@ -203,12 +207,14 @@ temperature was not run.
 | layout/ | sar_comp.tcl, the Magic script that draws the comparator |
 | spice/ | sar_analog and the dabsar top, hand-written SPICE |
 | rtl/ | sar_ctrl and its d_cosim wrapper, SystemVerilog |
+| model/ | the real-number SystemVerilog model of the converter around sar_ctrl |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of sar_ctrl |
 | syn/ | Yosys script that maps sar_ctrl onto sg13g2_stdcell |
 | benches/ | ngspice testbenches named by the sign-off rows |
-| dabsar/ | Python measurement code and the trim-rule wrapper for comparator benches |
+| dabsar/ | Python measurement code, the trim-rule wrapper, the analysis, the model and logic runners, the model bench |
 | rules/ | the project's own measurement of LU.b and of the wide-metal spacing rules |
-| scripts/ | the CDAC generator, the netlist writer for the logic and the layout plotter |
+| scripts/ | the CDAC generator, the netlist writer for the logic, the layout plotter, the flow script and the datasheet builder |
 | crossings/ | the configuration of `make crossings` |
 | tests/ | pytest tests, the logic testbench, layout rule cases, planted faults |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet, design review table, design notes, input dither record and the plots |
