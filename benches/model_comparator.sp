@@ -38,6 +38,9 @@ bplnext placenx 0       v = v(next) - first(v(segnext))
 * ---- supply and clock ----------------------------------------------------------
 bsup    vsup    0       v = vdd + (tracking > 0.5 && time > tfirst ? supply(v(segnext)) : 0)
 rsup    vsup    vdd     1
+* Without decoupling, the supply node stopped a few mismatch samples with
+* "timestep too small"; 100 pF moved the thresholds by at most 0.06 mV.
+cdec    vdd     0       100p
 vclk    clks    0       pulse({vdd} 0 {tfirst} 1n 1n 30.25n {tper})
 rclk    clks    clkd    50
 xbclk   clkc    clkd    vdd 0   sg13g2_buf_1
