@@ -313,6 +313,26 @@ on come from the comparator study of section 3.
        1 LSB8. The model takes the CDAC gain from the MSB step only, so an
        error of the sampling near full scale does not reach it.
      - None in the model; the row asks for 5 of 6 and is met.
+   * - model_threshold stopped with "timestep too small" on node vdd in 3
+       of about 25 scratch runs, each on one mismatch sample, and
+       model_comparator once.
+     - The decks fed the comparator from a source behind 1 Ohm with no
+       capacitance on the supply node.
+     - Both decks put 100 pF on VDD. A scratch copy ran the stopped sample,
+       and the thresholds moved by at most 0.06 mV.
+   * - The first candidates for a planted circuit fault that moves a model
+       figure were not caught: the reset devices of the integration nodes
+       gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC
+       devices made longer, and an extra 1 fF on one latch node (path
+       distances 8.3, 5.0, 2.3 and 0.7 mV, enob_gain 0.497).
+     - The trim rule absorbs a change of noise within its range, and the
+       memory and path shifts that a single slip gives stay small against
+       the 0.37 LSB8 noise.
+     - The fault kept (comp_gate_labels) joins the gates of the trim
+       branches to the pair's, so every setting is quieter than the target
+       and the rule can only take setting 0 (0.289 LSB8 at tt); the model's
+       enob_gain then reads 0.448 to 0.466 on the five samples at tt
+       (scratch runs, 65536 conversions), against 0.517 to 0.533 unpatched.
 
 2. Supply step with mismatch
 ============================
