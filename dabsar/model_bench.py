@@ -69,11 +69,29 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, header, netlist, folder, name, extra=()):
+# The tracking decks stop now and then with "timestep too small" on one
+# mismatch sample (twice in 15 runs of the sign-off of 2026-12-25). Such a run
+# is repeated once with the step cap of its long transient moved, and a second
+# stop fails the bench.
+TRACKING_STEP = "tran 0.5n "
+RETRY_STEP    = "tran 0.4n "
+STOPPED       = re.compile(r"Timestep too small|simulation\(s\) aborted")
+
+
+def run_deck(deck, header, netlist, folder, name, extra=(), retry=False):
     """A bench deck run at the corner in folder, with its figures, or BenchError."""
     text = assemble(deck, header, netlist, extra)
     text = text.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
-    log = simulate(text, folder, name)
+    retried = retry and TRACKING_STEP in text
+    try:
+        log = simulate(text, folder, name)
+    except BenchError:
+        if not retried:
+            raise
+        log = ""
+    if retried and (not log or STOPPED.search(log)):
+        print(f"{name}: the transient stopped, so it runs again with {RETRY_STEP.strip()}")
+        log = simulate(text.replace(TRACKING_STEP, RETRY_STEP), folder, f"{name}_again")
     faults = FAULT.findall(log)
     if faults:
         raise BenchError(f"{name} failed: " + " ".join("".join(fault) for fault in faults[:2]))
@@ -93,14 +111,14 @@ def trim_params(bits):
 
 def thresholds(header, netlist, folder, name, bits):
     """Thresholds at the common modes of decisions 1 to 8, in mV."""
-    _, figures = run_deck(THRESHOLD_DECK, header, netlist, folder, name, trim_params(bits))
+    _, figures = run_deck(THRESHOLD_DECK, header, netlist, folder, name, trim_params(bits), retry=True)
     values = figures_of(figures, THRESHOLD_FIGURES, name)
     return [values[figure] for figure in THRESHOLD_FIGURES]
 
 
 def comparator(header, netlist, folder, bits):
     """Supply sensitivity, memory and decision time at the final common mode."""
-    _, figures = run_deck(COMPARATOR_DECK, header, netlist, folder, "comparator", trim_params(bits))
+    _, figures = run_deck(COMPARATOR_DECK, header, netlist, folder, "comparator", trim_params(bits), retry=True)
     return figures_of(figures, COMPARATOR_FIGURES, "comparator")
 
 

@@ -319,7 +319,12 @@ on come from the comparator study of section 3.
      - The decks fed the comparator from a source behind 1 Ohm with no
        capacitance on the supply node.
      - Both decks put 100 pF on VDD. A scratch copy ran the stopped sample,
-       and the thresholds moved by at most 0.06 mV.
+       and the thresholds moved by at most 0.06 mV. In the sign-off by
+       .ci/run on commit 7254651 the same stop still came on sample 5 at tt
+       and sample 1 at ss_cold, so the model bench now runs a stopped
+       tracking deck once more with its step cap at 0.4 ns in place of
+       0.5 ns. Both stopped runs then finished in scratch runs, with
+       thresholds within 0.25 mV of the earlier runs of those samples.
    * - The first candidates for a planted circuit fault that moves a model
        figure were not caught: the reset devices of the integration nodes
        gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC
