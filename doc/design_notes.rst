@@ -325,6 +325,24 @@ on come from the comparator study of section 3.
        tracking deck once more with its step cap at 0.4 ns in place of
        0.5 ns. Both stopped runs then finished in scratch runs, with
        thresholds within 0.25 mV of the earlier runs of those samples.
+   * - make datasheet stopped at the end of .ci/run on commit 7922f25:
+       "row enob_typ has no item in the report".
+     - signoff prints a stretch row as a note and gives it no item in
+       report.json, and the datasheet asked every row for one.
+     - A stretch row is judged in the datasheet from its values against its
+       limits. The fixed script built doc/datasheet.rst from that run's
+       build tree in 14 s; no whole run of .ci/run was made on the fix.
+   * - .ci/run took 3419 s on commit 7254651 and 3097 s on 7922f25, over the
+       30 minutes aimed for (1315 s on 4646838, before the model, the flow
+       and comp_repeat).
+     - The spec stage of dabsar took about 39 minutes with eight runs side by
+       side: comp_delay near 17 minutes at each corner, the power bench near
+       15, and the model bench (trim rule, CDAC, drift, comparator, five
+       threshold runs and fifteen model runs) near 8 at each corner. The
+       faults stage runs after it, and comp_gate_labels reruns the model bench
+       at three corners (746 s in all).
+     - Open, on the pending list. Not tried yet: fewer model conversions on the
+       ripple pair, and a fault that moves a model figure at one corner only.
    * - The first candidates for a planted circuit fault that moves a model
        figure were not caught: the reset devices of the integration nodes
        gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC

@@ -153,7 +153,18 @@ def corner_cell(entries):
     return ", ".join(parts)
 
 
-def status_text(item, row):
+def stretch_status(row, entries):
+    """A stretch row is only printed by signoff, so it is judged here from its values."""
+    values = [value for _, value, _ in entries]
+    if not values:
+        return "not measured (stretch)"
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    return ("met" if all(low <= value <= high for value in values) else "missed") + " (stretch)"
+
+
+def status_text(item, row, entries=()):
+    if item is None and row.get("stretch"):
+        return stretch_status(row, entries)
     if item is None:
         raise DatasheetError(f"row {row['name']} has no item in the report")
     words = {"pass": "met", "fail": "missed", "error": "not run"}.get(item["status"], item["status"])
@@ -188,7 +199,7 @@ def result_rows(config, values, items, kind):
             by_corner[corner].append((extra, value))
         rows.append({"name": row["name"], "about": row.get("about", ""), "limit": limit_text(row),
                      "cells": [corner_cell(by_corner[name]) for name in corners],
-                     "source": source_text(row, config, kind), "status": status_text(items.get(row["name"]), row)})
+                     "source": source_text(row, config, kind), "status": status_text(items.get(row["name"]), row, entries)})
     return corners, rows
 
 

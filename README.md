@@ -33,15 +33,24 @@ with its own input RC, and so lowers the noise in eight steps.
 
 ## 2. Results
 
-Every figure below is from the sign-off made by `.ci/run` on commit 4646838 in a clean
-clone with an empty HOME, started 2026-12-25 00:11 UTC (`signoff run` on
+Every figure below is from the sign-off made by `.ci/run` on commit 7922f25 in a clean
+clone with an empty HOME, started 2026-12-25 05:45 UTC (`signoff run` on
 signoff/dabsar.toml and signoff/sar_comp.toml, side by side), unless the row names another
 run. The comparator is the extracted sar_comp (drawn by layout/sar_comp.tcl, wiring
 capacitance only); the switches, drivers, CDAC and kit cells are simulated from their
-schematics, since they are not drawn yet. dabsar ended SIGNOFF OPEN: 20 of 31 rows met,
-the model, logic and flow rows not built yet, and trim_range and supply_step_budget
-missed, all on signoff/pending; both planted faults were caught. sar_comp ended SIGNOFF
-PASS (DRC, LVS, extraction, comp_noise at three corners and its layout fault).
+schematics, since they are not drawn yet. The ENOB rows come from the real-number model
+(model/), which takes every comparator and CDAC parameter from transistor runs at the same
+corner, the thresholds of decisions 1 to 8 on each of five fixed-seed mismatch samples,
+and reports the worst sample. dabsar ended SIGNOFF OPEN: every row met but
+trim_range and supply_step_budget, both on signoff/pending with three recorded attempts,
+and all three planted faults of dabsar.toml caught (the logic table swapped, trim branch 0
+drawn wide, the trim branches' gates joined to the pair's, which the model's enob_gain
+catches). sar_comp ended SIGNOFF PASS (DRC, LVS, extraction, comp_noise at three corners
+and its layout fault). The run took 3097 s, over the 30 minutes that the work aims for
+(pending list and design notes). Its last step, `make datasheet`, stopped on the stretch
+row enob_typ, which has no item in the report; after that fix to scripts/datasheet.py the
+datasheet (doc/datasheet.rst) was built from that run's build tree, and no whole run of
+`.ci/run` has been made on the fixed commit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,6 +71,18 @@ PASS (DRC, LVS, extraction, comp_noise at three corners and its layout fault).
 | drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 1.3e-5 | met |
 | cdac_gain | within 0.5 % | 0.012 | 0.042 | -0.025 | met |
 | power at 1 MS/s | at most 60 uW | 23.9 (VDD 20.9, VREF 3.0) | | | met |
+| enob, model, worst of five samples | at least 7.5 bit | 7.684 | 7.654 | 7.683 | met |
+| enob_gain, word less code8, worst sample | at least 0.5 bit | 0.515 | 0.510 | 0.519 | met |
+| model_tracks_analysis | at most 0.5 dB | 0.035 | 0.029 | 0.020 | met |
+| model_match, code8 at six levels | at least 5 | 5 | 6 | 5 | met |
+| enob_typ (stretch) | at least 7.9 bit | 7.684 | | | missed, out of reach of the scheme |
+| ripple_loss, 20 mV of supply ripple (stretch) | at most 0.3 bit | 0.002 | 0.001 | 0.002 | met |
+| repeat_binomial, n on a held residue of 0 LSB8 | at most 0.2 | 0.014 | | | met |
+| logic_bench, failed checks | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| setup_slack, slow, 5 % derate | at least 0 ns | 2.941 | | | met |
+| hold_slack, fast, 5 % derate | at least 0 ns | 0.091 | | | met |
+| route_violations | 0 | 0 | | | met |
 
 The distances of the thresholds at the common modes of decisions 1 to 4 from that of
 decision 8, on the five samples at tt (budgets 10, 4, 2 and 1 mV):
@@ -90,6 +111,12 @@ operating point, LSB8 rms) and the setting that the trim rule takes:
 | ss_cold | 0.399 | 0.361 | 0.341 | 0.314 | 0.293 | 0.279 | 0.274 | 0.261 | 1 |
 | tt | 0.449 | 0.410 | 0.385 | 0.364 | 0.339 | 0.317 | 0.310 | 0.294 | 3 |
 | ff_hot | 0.496 | 0.460 | 0.446 | 0.422 | 0.380 | 0.364 | 0.355 | 0.340 | 5 |
+
+On a held residue of 0, 0.25 and 0.5 LSB8 with the comparator's noise injected each
+period, the fraction of ones was 0.514, 0.722 and 0.986 (0.500, 0.754 and 0.915 expected
+from the injected rms), and the counts n over 18 groups stayed within 0.036 of the
+binomial of the measured fraction (comp_repeat). The model's SNDR against comparator noise
+for 0 to 3 repeats, with the analysis beside it, is in doc/sndr_vs_noise.png (`make model`).
 
 The conversion at tt reads code8 242, 185, 142, 113, 70, 14 and code10 969, 743, 569,
 455, 281, 57 for inputs of +0.798, +0.404, +0.102, -0.102, -0.404 and -0.798 V. The
