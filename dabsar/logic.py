@@ -8,7 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dabsar import analysis
 from dabsar.measure import MeasureError
+from dabsar.model import params_text
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,11 +40,7 @@ class LogicError(MeasureError):
 
 def ideal_params(noise_lsb8):
     """The model's parameter file for an ideal converter with the given noise."""
-    values = {"noise_lsb8": noise_lsb8}
-    values |= {f"threshold_mv_{k}": 0.0 for k in range(1, 9)}
-    values |= {"supply_mv_per_v": 0.0, "memory_mv": 0.0, "drift_lsb8": 0.0, "cdac_gain_error_pct": 0.0,
-               "t_decide_ns": 0.0, "tau_ns": 0.0, "vdd": 1.2, "vref": 0.9}
-    return "".join(f"{name} {value}\n" for name, value in values.items())
+    return params_text(analysis.ideal_params(noise_lsb8))
 
 
 def model_sources(root):

@@ -151,9 +151,7 @@ def parameters(noise, threshold_mv, comparator_values, converter_values, env):
 
 
 def write_params(folder, name, params):
-    lines = [f"{key:<20} {value}" for key, value in params.items() if key != "threshold_mv"]
-    lines += [f"threshold_mv_{k:<7} {value}" for k, value in enumerate(params["threshold_mv"], 1)]
-    (Path(folder) / f"{name}.params").write_text("\n".join(lines) + "\n")
+    (Path(folder) / f"{name}.params").write_text(model.params_text(params))
 
 
 # ---- model bench ---------------------------------------------------------------
