@@ -134,20 +134,20 @@ datasheet: doc/sar_comp_layout.png
 	$(PYTHON) scripts/datasheet.py
 
 # ---- sign-off and tests --------------------------------------------------------
-# The configurations run side by side, each into its own log, printed in turn.
+# The configurations, the rule script and pytest run side by side, each into its
+# own log, printed in turn.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TEST_LOGS       := $(SIGNOFF_CONFIGS:signoff/%.toml=build/%.signoff.log) build/kit_rules.log build/pytest.log
 
 test: all logic
 	@status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	$(PYTHON) rules/kit_rules.py build/layout/sar_comp.gds sar_comp > build/kit_rules.log 2>&1 & pids="$$pids $$!"; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pids="$$pids $$!"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	done; \
-	$(PYTHON) rules/kit_rules.py build/layout/sar_comp.gds sar_comp || status=1; \
-	$(PYTHON) -m pytest -q || status=1; \
+	cat $(TEST_LOGS); \
 	exit $$status
 
 clean:

@@ -46,6 +46,10 @@ save clkc q qb
 * threshold: ten halvings of +-20 mV on the first decision (39 uV). The cases then
 * sit 1 mV either side of it, the smallest overdrive the row names, and the time
 * runs from CLKC at half supply to the output at half supply.
+* From setting 1 on, a search first halves +-2.5 mV around the last setting's
+* threshold at the same common mode, on the grid of the wide search, so it ends
+* in the same step; the wide search runs only when it ends at that window's edge.
+let grid = 0.04/2^10
 let slowest = 0
 let missed = 0
 let setting = 0
@@ -62,31 +66,64 @@ repeat 8
     let sign = 1 - 2*(case = 1) - 2*(case = 3)
     alterparam vcm = $&cm
     if (case = 0) or (case = 2)
-      let low = -0.02
-      let high = 0.02
-      let pass = 0
-      while pass < 10
-        let middle = (low+high)/2
-        alterparam vfirst = $&middle
-        reset
-        tran 20p 50n
-        meas tran qend find v(q) at=49n
-        meas tran qbend find v(qb) at=49n
-        if qend > qbend
-          set side = 1
+      let wide = 0
+      if setting = 0
+        let wide = 1
+        let low = -0.02
+        let high = 0.02
+        let halvings = 10
+      else
+        if case = 0
+          let last = threshold_first
         else
-          set side = 0
+          let last = threshold_final
         end
-        setplot const
-        destroy all
-        if $side = 1
-          let high = middle
-        else
-          let low = middle
-        end
-        let pass = pass + 1
+        let low = last - 0.5*grid - 64*grid
+        let high = last - 0.5*grid + 64*grid
+        let halvings = 7
       end
-      let threshold = (low+high)/2
+      let searching = 1
+      while searching > 0
+        let edge_low = low
+        let edge_high = high
+        let pass = 0
+        while pass < halvings
+          let middle = (low+high)/2
+          alterparam vfirst = $&middle
+          reset
+          tran 20p 50n
+          meas tran qend find v(q) at=49n
+          meas tran qbend find v(qb) at=49n
+          if qend > qbend
+            set side = 1
+          else
+            set side = 0
+          end
+          setplot const
+          destroy all
+          if $side = 1
+            let high = middle
+          else
+            let low = middle
+          end
+          let pass = pass + 1
+        end
+        let threshold = (low+high)/2
+        let at_edge = min(threshold - edge_low, edge_high - threshold) lt (edge_high - edge_low)/2^halvings
+        if (at_edge = 1) and (wide = 0)
+          let wide = 1
+          let low = -0.02
+          let high = 0.02
+          let halvings = 10
+        else
+          let searching = 0
+        end
+      end
+      if case = 0
+        let threshold_first = threshold
+      else
+        let threshold_final = threshold
+      end
       let threshold_mv = threshold*1e3
       echo threshold_{$&setting}_$&case = $&threshold_mv
       if abs(threshold) > 0.0195

@@ -43,39 +43,66 @@ save q qb
 
 * The second decision (CLKC falls at 67.5 ns) is searched; Q is read halfway
 * through the reset that follows it (114 ns). The search halves +-30 mV fourteen
-* times (3.7 uV) about the threshold.
+* times (3.7 uV) about the threshold. After a 0 it first halves +-0.23 mV around
+* the threshold after a 1, on the same grid, so it ends in the same step; the
+* wide search runs only when it ends at that window's edge.
+let grid = 0.06/2^14
 let side = 0
 repeat 2
   let force = 0.05 - 0.1*side
   alterparam vforce = $&force
-  let low = -0.03
-  let high = 0.03
-  let pass = 0
-  while pass < 14
+  if side = 0
+    let wide = 1
+    let low = -0.03
+    let high = 0.03
+    let halvings = 14
+  else
+    let wide = 0
+    let low = thr_after_1_mv/1e3 - 0.5*grid - 64*grid
+    let high = thr_after_1_mv/1e3 - 0.5*grid + 64*grid
+    let halvings = 7
+  end
+  let searching = 1
+  while searching > 0
+    let edge_low = low
+    let edge_high = high
+    let pass = 0
+    while pass < halvings
+      let middle = (low+high)/2
+      alterparam vdiff = $&middle
+      reset
+      tran 20p 98n
+      meas tran qend find v(q) at=97n
+      meas tran qbend find v(qb) at=97n
+      if qend > qbend
+        set above = 1
+      else
+        set above = 0
+      end
+      setplot const
+      destroy all
+      if $above = 1
+        let high = middle
+      else
+        let low = middle
+      end
+      let pass = pass + 1
+    end
     let middle = (low+high)/2
-    alterparam vdiff = $&middle
-    reset
-    tran 20p 98n
-    meas tran qend find v(q) at=97n
-    meas tran qbend find v(qb) at=97n
-    if qend > qbend
-      set above = 1
+    let at_edge = min(middle - edge_low, edge_high - middle) lt (edge_high - edge_low)/2^halvings
+    if (at_edge = 1) and (wide = 0)
+      let wide = 1
+      let low = -0.03
+      let high = 0.03
+      let halvings = 14
     else
-      set above = 0
+      let searching = 0
     end
-    setplot const
-    destroy all
-    if $above = 1
-      let high = middle
-    else
-      let low = middle
-    end
-    let pass = pass + 1
   end
   if side = 0
-    let thr_after_1_mv = (low+high)/2*1e3
+    let thr_after_1_mv = middle*1e3
   else
-    let thr_after_0_mv = (low+high)/2*1e3
+    let thr_after_0_mv = middle*1e3
   end
   let side = side + 1
 end

@@ -40,9 +40,14 @@ set num_threads=1
 save q qb
 
 * One decision a run, from a reset that starts at the operating point. The
-* nominal search halves +-64 mV eleven times (62 uV); the stepped searches halve
-* +-8 mV around it eight times. A stepped threshold that ends within one step of
-* its window's edge may lie outside it, so the shift is then withheld.
+* nominal search halves +-64 mV eleven times (62.5 uV); the stepped searches
+* halve +-8 mV around it eight times. A stepped threshold that ends within one
+* step of its window's edge may lie outside it, so the shift is then withheld.
+* To save runs, each search first halves a narrow window drawn on the same grid
+* (the nominal one +-8 mV around the last setting's threshold, a stepped one
+* +-2 mV), so it ends in the same step as the wide search would. Only when it
+* ends at the narrow window's edge is the wide search run.
+let grid = 0.128/2^11
 let shift_worst = 0
 let clipped = 0
 let setting = 0
@@ -57,44 +62,70 @@ repeat 8
   repeat 3
     let dv = 0.1*(step = 1) - 0.1*(step = 2)
     alterparam dvdd = $&dv
+    let wide = 0
     if step = 0
-      let low = -0.064
-      let high = 0.064
-      let halvings = 11
+      if setting = 0
+        let wide = 1
+        let low = -0.064
+        let high = 0.064
+        let halvings = 11
+      else
+        let low = thr_nom - 0.5*grid - 128*grid
+        let high = thr_nom - 0.5*grid + 128*grid
+        let halvings = 8
+      end
     else
-      let low = thr_nom - 0.008
-      let high = thr_nom + 0.008
-      let halvings = 8
+      let low = thr_nom - 32*grid
+      let high = thr_nom + 32*grid
+      let halvings = 6
     end
-    let edge_low = low
-    let edge_high = high
-    let pass = 0
-    while pass < halvings
+    let searching = 1
+    while searching > 0
+      let edge_low = low
+      let edge_high = high
+      let pass = 0
+      while pass < halvings
+        let middle = (low+high)/2
+        alterparam vdiff = $&middle
+        reset
+        tran 20p 10n
+        meas tran qend find v(q) at=9.8n
+        meas tran qbend find v(qb) at=9.8n
+        if qend > qbend
+          set side = 1
+        else
+          set side = 0
+        end
+        setplot const
+        destroy all
+        if $side = 1
+          let high = middle
+        else
+          let low = middle
+        end
+        let pass = pass + 1
+      end
       let middle = (low+high)/2
-      alterparam vdiff = $&middle
-      reset
-      tran 20p 10n
-      meas tran qend find v(q) at=9.8n
-      meas tran qbend find v(qb) at=9.8n
-      if qend > qbend
-        set side = 1
+      let at_edge = min(middle - edge_low, edge_high - middle) lt (edge_high - edge_low)/2^halvings
+      if (at_edge = 1) and (wide = 0)
+        let wide = 1
+        if step = 0
+          let low = -0.064
+          let high = 0.064
+          let halvings = 11
+        else
+          let low = thr_nom - 128*grid
+          let high = thr_nom + 128*grid
+          let halvings = 8
+        end
       else
-        set side = 0
+        let searching = 0
       end
-      setplot const
-      destroy all
-      if $side = 1
-        let high = middle
-      else
-        let low = middle
-      end
-      let pass = pass + 1
     end
-    let middle = (low+high)/2
     if step = 0
       let thr_nom = middle
     else
-      if min(middle - edge_low, edge_high - middle) < (edge_high - edge_low)/2^halvings
+      if at_edge = 1
         echo error: the threshold of setting $&setting at a stepped supply lies at the edge of its search window
         let clipped = 1
       end

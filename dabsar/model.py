@@ -10,6 +10,7 @@ import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ IMAGE         = "dabsar_model.vvp"
 
 CONVERSIONS    = 4096
 AMPLITUDE_DBFS = -1.0
+JOBS           = min(8, os.cpu_count() or 1)
 COUNTS         = 5      # n = 0 to 4, decision 8 and three repeats
 DISAGREE       = (1, 2, 3)
 
@@ -177,9 +179,10 @@ def sndr_fft(volts, cycles):
 # ==============================================================================
 
 def convert_sine(params, *, seed, noise=True, ripple_mv=0.0, conversions=CONVERSIONS, folder=None,
-                 repeats=analysis.MAX_REPEATS, amplitude_dbfs=AMPLITUDE_DBFS):
+                 repeats=analysis.MAX_REPEATS, amplitude_dbfs=AMPLITUDE_DBFS, name="sine"):
     """The model on a coherent sine: SNDR and ENOB of the word and of code8, and for
-    every conversion code8, code10 and n (decision 8 plus the repeats counted)."""
+    every conversion code8, code10 and n (decision 8 plus the repeats counted).
+    Runs side by side in one folder need names of their own."""
     folder = Path(folder or default_folder())
     params = analysis.check_params(params)
     if not noise:
@@ -190,7 +193,7 @@ def convert_sine(params, *, seed, noise=True, ripple_mv=0.0, conversions=CONVERS
     amplitude = FULL_SCALE * 10**(analysis.finite("amplitude_dbfs", amplitude_dbfs) / 20)
     ripple_mv = analysis.finite("ripple_mv", ripple_mv)
 
-    params_file = folder / "sine.params"
+    params_file = folder / f"{name}.params"
     folder.mkdir(parents=True, exist_ok=True)
     params_file.write_text(params_text(params))
     plusargs = [f"+seed={seed}", f"+conversions={conversions}", f"+cycles={cycles}",
@@ -198,7 +201,7 @@ def convert_sine(params, *, seed, noise=True, ripple_mv=0.0, conversions=CONVERS
     if ripple_mv:
         # the ripple runs at a prime count of its own, away from the input
         plusargs += [f"+ripple_mv={ripple_mv:.6f}", f"+ripple_cycles={prime_cycles(conversions // 3)}"]
-    code10, code8, counts = simulate(params_file, plusargs, conversions, folder=folder, name="sine")
+    code10, code8, counts = simulate(params_file, plusargs, conversions, folder=folder, name=name)
 
     word_volts = (np.array(code10) - 512) * LSB10
     code8_volts = (np.array(code8) + 0.5 - 128) * LSB8
@@ -241,10 +244,10 @@ def count_fractions(n_list):
     return [float(count) / len(n_list) for count in histogram]
 
 
-def busy_fraction(params, noise, *, seed, folder, conversions):
+def busy_fraction(params, noise, *, seed, folder, conversions, name="sine"):
     """Fraction of disagreeing counts (n = 1, 2 or 3) on a -1 dBFS sine at one noise."""
     trial = dict(params, noise_lsb8=noise)
-    counts = convert_sine(trial, seed=seed, conversions=conversions, folder=folder)["n"]
+    counts = convert_sine(trial, seed=seed, conversions=conversions, folder=folder, name=name)["n"]
     fractions = count_fractions(counts)
     return sum(fractions[n] for n in DISAGREE)
 
@@ -262,9 +265,17 @@ def choose_setting(params, noise_by_setting, *, seed, folder=None, conversions=C
     # Every run takes the same seed, so all settings and the target see the
     # same normal draws, scaled. The choice then follows the noise and not the
     # sampling error of each fraction (about 0.007 on 4096 conversions).
-    target = busy_fraction(params, analysis.DESIGN_NOISE_LSB8, seed=seed, folder=folder, conversions=conversions)
-    fractions = [busy_fraction(params, noise, seed=seed, folder=folder, conversions=conversions)
-                 for noise in noise_by_setting]
+    folder = Path(folder or default_folder())
+    compile_model(folder)
+
+    def fraction(job):
+        name, noise = job
+        return busy_fraction(params, noise, seed=seed, folder=folder, conversions=conversions, name=name)
+
+    jobs = [("busy_target", analysis.DESIGN_NOISE_LSB8)]
+    jobs += [(f"busy_{setting}", noise) for setting, noise in enumerate(noise_by_setting)]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        target, *fractions = pool.map(fraction, jobs)
     setting = min(range(len(fractions)), key=lambda number: abs(fractions[number] - target))
     return setting, fractions
 

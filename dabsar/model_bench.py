@@ -6,6 +6,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from dabsar import analysis, model
@@ -20,7 +21,6 @@ CDAC_DECK       = Path("benches/cdac.sp")
 CONVERSION_DECK = Path("benches/conversion.sp")
 
 SAMPLES      = (1, 2, 3, 4, 5)
-SAMPLE_JOBS  = 3
 MODEL_SEED   = 1
 RIPPLE_MV    = 20.0
 
@@ -122,15 +122,19 @@ def comparator(header, netlist, folder, bits):
     return figures_of(figures, COMPARATOR_FIGURES, "comparator")
 
 
-def sample_thresholds(nominal, netlist, folder, bits):
-    """Thresholds of each fixed-seed mismatch sample, the runs side by side."""
-    def one(sample):
-        header = Path(folder) / f"header_{sample}.spice"
-        header.write_text(mismatch_header(nominal, sample))
-        return thresholds(header, netlist, folder, f"threshold_{sample}", bits)
+def sample_thresholds(nominal, netlist, folder, bits, sample):
+    """Thresholds of one fixed-seed mismatch sample."""
+    header = Path(folder) / f"header_{sample}.spice"
+    header.write_text(mismatch_header(nominal, sample))
+    return thresholds(header, netlist, folder, f"threshold_{sample}", bits)
 
-    with ThreadPoolExecutor(max_workers=SAMPLE_JOBS) as pool:
-        return dict(zip(SAMPLES, pool.map(one, SAMPLES)))
+
+def side_by_side(*calls):
+    """The results of calls made side by side, in order. Every call ends before the
+    first error is raised."""
+    with ThreadPoolExecutor(max_workers=model.JOBS) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 def cdac_and_drift(header, netlist, folder, bits):
@@ -177,32 +181,37 @@ def model_bench(env):
     for number, fraction in enumerate(fractions):
         print(f"busy_fraction_setting_{number} = {fraction:.4f}")
 
-    converter = cdac_and_drift(header_path, netlist, folder, bits)
-    comparator_values = comparator(header_path, netlist, folder, bits)
-    by_sample = sample_thresholds(nominal, netlist, folder, bits)
+    # the converter, the comparator and each sample's thresholds, side by side
+    calls = [lambda: cdac_and_drift(header_path, netlist, folder, bits),
+             lambda: comparator(header_path, netlist, folder, bits)]
+    calls += [partial(sample_thresholds, nominal, netlist, folder, bits, sample) for sample in SAMPLES]
+    converter, comparator_values, *threshold_lists = side_by_side(*calls)
+    by_sample = dict(zip(SAMPLES, threshold_lists))
 
-    # the model on each sample's own thresholds, the samples side by side
     by_params = {sample: parameters(noise, by_sample[sample], comparator_values, converter, env)
                  for sample in SAMPLES}
     for sample, params in by_params.items():
         write_params(folder, f"sample_{sample}", params)
 
-    def run(sample):
-        params, runs = by_params[sample], model_folder / f"sample_{sample}"
-        quiet = model.convert_sine(params, seed=MODEL_SEED, conversions=ROW_CONVERSIONS, folder=runs)
-        level = model.convert_sine(params, seed=MODEL_SEED, conversions=RIPPLE_CONVERSIONS, folder=runs)
-        rippled = model.convert_sine(params, seed=MODEL_SEED, ripple_mv=RIPPLE_MV,
-                                     conversions=RIPPLE_CONVERSIONS, folder=runs)
-        return quiet, level, rippled
+    # every model run side by side in one folder, the long ones first, and the
+    # analysis of each sample beside them
+    model.compile_model(model_folder)
 
-    with ThreadPoolExecutor(max_workers=SAMPLE_JOBS) as pool:
-        runs = dict(zip(SAMPLES, pool.map(run, SAMPLES)))
+    def convert(sample, name, conversions, ripple_mv=0.0):
+        return partial(model.convert_sine, by_params[sample], seed=MODEL_SEED, conversions=conversions,
+                       ripple_mv=ripple_mv, folder=model_folder, name=f"sample_{sample}_{name}")
+
+    done = side_by_side(*[convert(sample, "quiet", ROW_CONVERSIONS) for sample in SAMPLES],
+                        *[convert(sample, "level", RIPPLE_CONVERSIONS) for sample in SAMPLES],
+                        *[convert(sample, "rippled", RIPPLE_CONVERSIONS, RIPPLE_MV) for sample in SAMPLES],
+                        *[partial(analysis.sndr_db, by_params[sample]) for sample in SAMPLES])
+    count = len(SAMPLES)
+    runs = {sample: done[index::count] for index, sample in enumerate(SAMPLES)}
 
     results = []
     for sample in SAMPLES:
         params = by_params[sample]
-        quiet, level, rippled = runs[sample]
-        expected = analysis.sndr_db(params)
+        quiet, level, rippled, expected = runs[sample]
         results.append({
             "enob":             quiet["enob"],
             "enob8":            quiet["enob8"],
@@ -229,15 +238,16 @@ def model_bench(env):
 def match_bench(env):
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
-    conversion_log, _ = run_deck(CONVERSION_DECK, header, netlist, folder, "conversion")
+    (conversion_log, _), threshold_mv, comparator_values, converter = side_by_side(
+        lambda: run_deck(CONVERSION_DECK, header, netlist, folder, "conversion"),
+        lambda: thresholds(header, netlist, folder, "threshold", CONVERSION_TRIM),
+        lambda: comparator(header, netlist, folder, CONVERSION_TRIM),
+        lambda: cdac_and_drift(header, netlist, folder, CONVERSION_TRIM))
     try:
         volts, codes, _, _ = read_levels(conversion_log, MATCH_LEVELS)
     except MeasureError as error:
         raise BenchError(f"conversion: {error}") from None
 
-    threshold_mv = thresholds(header, netlist, folder, "threshold", CONVERSION_TRIM)
-    comparator_values = comparator(header, netlist, folder, CONVERSION_TRIM)
-    converter = cdac_and_drift(header, netlist, folder, CONVERSION_TRIM)
     params = parameters(0.0, threshold_mv, comparator_values, converter, env)
     write_params(folder, "nominal", params)
     modelled = model.convert_levels(params, volts, folder=Path(folder) / "model")
