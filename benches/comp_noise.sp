@@ -19,6 +19,10 @@
 * needs only the trim rule's choice sets temperature_runs=0 after this line.
 .param temperature_runs=1
 .csparam runs={8+3*temperature_runs}
+* One trim setting (0 to 7) alone, with no temperature runs and no choice, for a
+* bench that runs the settings side by side.
+.param trim_setting=-1
+.csparam pick={trim_setting}
 
 * ---- supply and clock ----------------------------------------------------------
 vsup    vsup    0       {vdd+dvdd}
@@ -93,7 +97,12 @@ let chosen = 0
 let chosen_noise = 1
 let failed = 0
 let setting = 0
-while setting < runs
+let last_run = runs - 1
+if pick ge 0
+  let setting = pick
+  let last_run = pick
+end
+while setting le last_run
   if setting < 8
     let code = setting
   else
@@ -180,10 +189,12 @@ end
 
 * ---- report --------------------------------------------------------------------
 * The trim rule keeps the setting whose noise lies nearest 0.37 LSB8.
-let noise_lsb8 = chosen_noise
-let setting_chosen = chosen
-print setting_chosen
-print noise_lsb8
+if pick lt 0
+  let noise_lsb8 = chosen_noise
+  let setting_chosen = chosen
+  print setting_chosen
+  print noise_lsb8
+end
 .endc
 
 .end

@@ -10,7 +10,7 @@ from functools import partial
 from pathlib import Path
 
 from dabsar import analysis, model
-from dabsar.measure import MeasureError, finite_figure, read_figures, read_levels, read_trim
+from dabsar.measure import TRIM_SETTINGS, MeasureError, finite_figure, read_figures, read_levels, read_trim
 from dabsar.trimmed import NOISE_DECK, RULE_ONLY, BenchError, FAULT, assemble, simulate, trim_bits
 
 ROOT            = Path(__file__).resolve().parent.parent
@@ -165,10 +165,13 @@ def model_bench(env):
     nominal = Path(header_path).read_text()
     model_folder = Path(folder) / "model"
 
-    # noise of every setting, and the setting a busy input's count picks
-    noise_log, _ = run_deck(NOISE_DECK, header_path, netlist, folder, "noise", [RULE_ONLY])
+    # noise of every setting, each in a run of its own, and the setting a busy
+    # input's count picks
+    logs = side_by_side(*[partial(run_deck, NOISE_DECK, header_path, netlist, folder, f"noise_{setting}",
+                                  [RULE_ONLY, f".param trim_setting={setting}"])
+                          for setting in range(TRIM_SETTINGS)])
     try:
-        noise_by_setting = read_trim(noise_log)
+        noise_by_setting = read_trim("\n".join(log for log, _ in logs))
     except MeasureError as error:
         raise BenchError(f"noise: {error}") from None
     base = analysis.ideal_params(analysis.DESIGN_NOISE_LSB8)
@@ -265,6 +268,10 @@ COMMANDS = {"model": model_bench, "match": match_bench}
 def main(argv):
     if len(argv) != 1 or argv[0] not in COMMANDS:
         raise BenchError("usage: python3 -m dabsar.model_bench model | match")
+
+    # The bench runs its simulations side by side on the one core that the
+    # sign-off gives it, so it yields to the single-thread benches beside it.
+    os.nice(5)
     COMMANDS[argv[0]](environment())
 
 
