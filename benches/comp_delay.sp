@@ -7,10 +7,6 @@
 .param vcm=0.651 vdiff=0 dvdd=0 vfirst=-50m
 .param tr2=0 tr1=0 tr0=0
 
-* one trim setting (0 to 7) where a row asks for it, all eight by default
-.param trim_setting=-1
-.csparam pick={trim_setting}
-
 * ---- supply and clock ----------------------------------------------------------
 vsup    vsup    0       {vdd+dvdd}
 rsup    vsup    vdd     1
@@ -50,21 +46,14 @@ save clkc q qb
 * threshold: ten halvings of +-20 mV on the first decision (39 uV). The cases then
 * sit 1 mV either side of it, the smallest overdrive the row names, and the time
 * runs from CLKC at half supply to the output at half supply.
-* After the first setting of a run, a search first halves +-2.5 mV around the
-* last setting's threshold at the same common mode, on the grid of the wide
-* search, so it ends in the same step; the wide search runs only when it ends at
-* that window's edge.
+* From setting 1 on, a search first halves +-2.5 mV around the last setting's
+* threshold at the same common mode, on the grid of the wide search, so it ends
+* in the same step; the wide search runs only when it ends at that window's edge.
 let grid = 0.04/2^10
 let slowest = 0
 let missed = 0
 let setting = 0
-let last_setting = 7
-if pick ge 0
-  let setting = pick
-  let last_setting = pick
-end
-let fresh = 1
-while setting le last_setting
+repeat 8
   let bit2 = floor(setting/4)
   let bit1 = floor(setting/2) - 2*bit2
   let bit0 = setting - 2*floor(setting/2)
@@ -78,7 +67,7 @@ while setting le last_setting
     alterparam vcm = $&cm
     if (case = 0) or (case = 2)
       let wide = 0
-      if fresh = 1
+      if setting = 0
         let wide = 1
         let low = -0.02
         let high = 0.02
@@ -170,7 +159,6 @@ while setting le last_setting
     let slowest = max(slowest, $t_ns)
     let case = case + 1
   end
-  let fresh = 0
   let setting = setting + 1
 end
 

@@ -42,37 +42,63 @@ save q qb
 * The common modes follow the alternating bit directions (bit 6 rising) from an
 * input common mode of 0.50 V, decision 8 first. One decision a run. The search
 * halves +-80 mV twelve times (39 uV), and CLKC stays low for 13 ns, since
-* decision 1 takes up to 12.4 ns at ss_cold.
+* decision 1 takes up to 12.4 ns at ss_cold. Decisions 1 to 4 first halve +-10 mV
+* around decision 8's threshold, on the same grid, so each ends in the same step;
+* the wide search runs only when one ends at that window's edge.
+let grid = 0.16/2^12
 let clipped = 0
 let point = 0
 repeat 5
   let cm = 0.651*(point = 0) + 0.5*(point = 1) + 0.725*(point = 2) + 0.6125*(point = 3) + 0.66875*(point = 4)
   alterparam vcm = $&cm
-  let low = -0.08
-  let high = 0.08
-  let pass = 0
-  while pass < 12
-    let middle = (low+high)/2
-    alterparam vdiff = $&middle
-    reset
-    tran 20p 16n
-    meas tran qend find v(q) at=15.8n
-    meas tran qbend find v(qb) at=15.8n
-    if qend > qbend
-      set side = 1
-    else
-      set side = 0
-    end
-    setplot const
-    destroy all
-    if $side = 1
-      let high = middle
-    else
-      let low = middle
-    end
-    let pass = pass + 1
+  if point = 0
+    let wide = 1
+    let low = -0.08
+    let high = 0.08
+    let halvings = 12
+  else
+    let wide = 0
+    let low = final - 0.5*grid - 256*grid
+    let high = final - 0.5*grid + 256*grid
+    let halvings = 9
   end
-  let middle = (low+high)/2
+  let searching = 1
+  while searching > 0
+    let edge_low = low
+    let edge_high = high
+    let pass = 0
+    while pass < halvings
+      let middle = (low+high)/2
+      alterparam vdiff = $&middle
+      reset
+      tran 20p 16n
+      meas tran qend find v(q) at=15.8n
+      meas tran qbend find v(qb) at=15.8n
+      if qend > qbend
+        set side = 1
+      else
+        set side = 0
+      end
+      setplot const
+      destroy all
+      if $side = 1
+        let high = middle
+      else
+        let low = middle
+      end
+      let pass = pass + 1
+    end
+    let middle = (low+high)/2
+    let at_edge = min(middle - edge_low, edge_high - middle) lt (edge_high - edge_low)/2^halvings
+    if (at_edge = 1) and (wide = 0)
+      let wide = 1
+      let low = -0.08
+      let high = 0.08
+      let halvings = 12
+    else
+      let searching = 0
+    end
+  end
   if abs(middle) > 0.079
     echo error: the threshold at $&cm V lies at the edge of the +-80 mV search
     let clipped = 1

@@ -149,16 +149,7 @@ def corner_cell(entries):
         parts.append(number(low) if low == high else f"{number(low)} to {number(high)}")
         if len(plain) > 1:
             parts[-1] += f" ({len(plain)} samples)"
-    # a row swept over a condition (at = {name = [...]}) gives the range of its points
-    swept = {}
-    for extra, value in other:
-        swept.setdefault(extra.split("=", 1)[0], []).append((extra, value))
-    for name, points in swept.items():
-        if len(points) == 1:
-            parts.append(f"{number(points[0][1])} ({points[0][0]})")
-        else:
-            values = [value for _, value in points]
-            parts.append(f"{number(min(values))} to {number(max(values))} ({len(points)} values of {name})")
+    parts += [f"{number(value)} ({extra})" for extra, value in other]
     return ", ".join(parts)
 
 

@@ -55,9 +55,6 @@ def test_limits_and_cells():
     samples = [("sample 2", 1.78), ("sample 1", 0.16), ("sample 3", 0.53)]
     assert datasheet.corner_cell(samples) == "0.16 to 1.78 (3 samples)"
     assert datasheet.corner_cell([("vdd=1.08", 1.3e-5)]) == "1.3e-05 (vdd=1.08)"
-    swept = [("trim_setting=0.0", 3.44), ("trim_setting=7.0", 1.33), ("trim_setting=3.0", 2.45)]
-    assert datasheet.corner_cell(swept) == "1.33 to 3.44 (3 values of trim_setting)"
-    assert datasheet.corner_cell(swept[::-1]) == "1.33 to 3.44 (3 values of trim_setting)"
     assert datasheet.corner_cell([]) == ""
 
 
