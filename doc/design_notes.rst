@@ -334,15 +334,53 @@ on come from the comparator study of section 3.
        build tree in 14 s; no whole run of .ci/run was made on the fix.
    * - .ci/run took 3419 s on commit 7254651 and 3097 s on 7922f25, over the
        30 minutes aimed for (1315 s on 4646838, before the model, the flow
-       and comp_repeat).
+       and comp_repeat). On commit 0046526 it took 2112 s in a clean clone
+       on 2026-12-25 (spec stage 1478 s, faults 557 s).
      - The spec stage of dabsar took about 39 minutes with eight runs side by
        side: comp_delay near 17 minutes at each corner, the power bench near
        15, and the model bench (trim rule, CDAC, drift, comparator, five
        threshold runs and fifteen model runs) near 8 at each corner. The
        faults stage runs after it, and comp_gate_labels reruns the model bench
        at three corners (746 s in all).
-     - Open, on the pending list. Not tried yet: fewer model conversions on the
-       ripple pair, and a fault that moves a model figure at one corner only.
+     - The threshold searches of comp_psr, comp_delay, comp_memory and
+       comp_offset first halve a narrow window drawn on the grid of the wide
+       search (comp_psr: +-8 mV around the last setting's nominal threshold,
+       +-2 mV around it at the stepped supplies; comp_delay: +-2.5 mV around
+       the last setting's at the same common mode; comp_memory: +-0.23 mV
+       around the threshold after a 1; comp_offset: +-10 mV around decision
+       8), so each ends in the same step as the wide search, which runs only
+       when the narrow one ends at its edge. In signoff sim runs at tt on the
+       nominal sample every printed figure was the same as before, with 163
+       decisions of 216 in comp_psr (113 s in place of 174 s), 150 transients
+       of 192 in comp_delay, 22 of 29 in comp_memory and 48 of 60 in
+       comp_offset; a scratch copy of each of the first three with its
+       narrow window moved off the threshold ran the wide search and gave the
+       same figures. The model bench runs the noise of each setting, then
+       the CDAC, drift, comparator and five threshold decks, then its fifteen
+       model runs and five analyses, each group side by side (117 s at tt in
+       place of 256 s), and model_match runs its four decks side by side (144
+       s in place of 238 s). Its ripple pair runs 4096 conversions in place
+       of 16384 (on the five samples at tt the loss read -0.003 to 0.003 bit,
+       against -0.001 to 0.002). pytest and the rule script run beside the
+       sign-off. A single setting's noise run on its own differs from the
+       same setting in the eight-setting run by up to 0.05 % (0.410079
+       against 0.409901 LSB8 for setting 1 at tt), so the model bench's enob_gain
+       at tt moved from 0.5148 to 0.5147.
+       Tried and not kept: a step cap of 50 or 100 ps in place of 20 ps in
+       comp_psr (scratch runs at tt) ran up to three times faster but moved
+       the shift of setting 0 by 0.06 and 0.19 mV; running decision_budget
+       one setting a run at tt and ff_hot, and the model bench at a lower
+       priority, gave 1642 s on commit 5a27867 against 1632 s on 4c12fa0 (the
+       split runs cost more in all, and a starved model bench held its share of
+       the sign-off's cores longer). This machine's eight cores deliver about
+       six single-thread runs at once (a conversion takes 143 s alone and 190 to
+       245 s beside seven others), so the wall time follows the work in all.
+       .ci/run on commit 14c4db7 in a clean clone with an empty HOME then took
+       1618 s (spec stage 1312 s, faults 279 s). Every figure was that of the
+       run on 0046526 but the model bench's, whose enob, enob_gain and
+       model_tracks_analysis moved in their fourth digit and ripple_loss to
+       0.003 bit at most. comp_delay at tt and ff_hot, handed out last of the
+       long runs (784 s in), still ends the spec stage.
    * - The first candidates for a planted circuit fault that moves a model
        figure were not caught: the reset devices of the integration nodes
        gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC

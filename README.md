@@ -33,8 +33,8 @@ with its own input RC, and so lowers the noise in eight steps.
 
 ## 2. Results
 
-Every figure below is from the sign-off made by `.ci/run` on commit 7922f25 in a clean
-clone with an empty HOME, started 2026-12-25 05:45 UTC (`signoff run` on
+Every figure below is from the sign-off made by `.ci/run` on commit 14c4db7 in a clean
+clone with an empty HOME, started 2026-12-25 11:09 UTC (`signoff run` on
 signoff/dabsar.toml and signoff/sar_comp.toml, side by side), unless the row names another
 run. The comparator is the extracted sar_comp (drawn by layout/sar_comp.tcl, wiring
 capacitance only); the switches, drivers, CDAC and kit cells are simulated from their
@@ -46,11 +46,8 @@ trim_range and supply_step_budget, both on signoff/pending with three recorded a
 and all three planted faults of dabsar.toml caught (the logic table swapped, trim branch 0
 drawn wide, the trim branches' gates joined to the pair's, which the model's enob_gain
 catches). sar_comp ended SIGNOFF PASS (DRC, LVS, extraction, comp_noise at three corners
-and its layout fault). The run took 3097 s, over the 30 minutes that the work aims for
-(pending list and design notes). Its last step, `make datasheet`, stopped on the stretch
-row enob_typ, which has no item in the report; after that fix to scripts/datasheet.py the
-datasheet (doc/datasheet.rst) was built from that run's build tree, and no whole run of
-`.ci/run` has been made on the fixed commit.
+and its layout fault). The run took 1618 s, and its last step built the datasheet
+(doc/datasheet.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,12 +68,12 @@ datasheet (doc/datasheet.rst) was built from that run's build tree, and no whole
 | drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 1.3e-5 | met |
 | cdac_gain | within 0.5 % | 0.012 | 0.042 | -0.025 | met |
 | power at 1 MS/s | at most 60 uW | 23.9 (VDD 20.9, VREF 3.0) | | | met |
-| enob, model, worst of five samples | at least 7.5 bit | 7.684 | 7.654 | 7.683 | met |
+| enob, model, worst of five samples | at least 7.5 bit | 7.684 | 7.654 | 7.684 | met |
 | enob_gain, word less code8, worst sample | at least 0.5 bit | 0.515 | 0.510 | 0.519 | met |
-| model_tracks_analysis | at most 0.5 dB | 0.035 | 0.029 | 0.020 | met |
+| model_tracks_analysis | at most 0.5 dB | 0.035 | 0.029 | 0.016 | met |
 | model_match, code8 at six levels | at least 5 | 5 | 6 | 5 | met |
 | enob_typ (stretch) | at least 7.9 bit | 7.684 | | | missed, out of reach of the scheme |
-| ripple_loss, 20 mV of supply ripple (stretch) | at most 0.3 bit | 0.002 | 0.001 | 0.002 | met |
+| ripple_loss, 20 mV of supply ripple (stretch) | at most 0.3 bit | 0.003 | 0.001 | 0.001 | met |
 | repeat_binomial, n on a held residue of 0 LSB8 | at most 0.2 | 0.014 | | | met |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -136,8 +133,9 @@ code8 and code10. `make test` builds everything from source (the comparator layo
 runs `signoff run` whole on each configuration in signoff/, the logic testbench, the project's
 layout rule script on the drawn comparator and the Python tests. CI runs `.ci/run`, which
 installs what it needs and calls `make test`. On this 8-core machine the run of section 2
-took 1315 s, under the 30 minutes that the work aims for; the three runs before it, with the
-power averaged over a second conversion, took 1504 to 1866 s (design notes, section 1).
+took 1618 s, under the 30 minutes that the work aims for; the same machine took 2112 s on
+commit 0046526, before the threshold searches were narrowed and the model bench ran its
+simulations side by side (design notes, section 1).
 
 | Target | What it does |
 |---|---|
