@@ -11,6 +11,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,14 @@ def compile_model(folder):
 # ==============================================================================
 # Runs
 # ==============================================================================
+
+def side_by_side(*calls):
+    """The results of calls made side by side, in order. Every call ends before the
+    first error is raised."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
+
 
 def params_text(params):
     """The model's 'name value' file for params in analysis.check_params form."""
@@ -267,15 +276,10 @@ def choose_setting(params, noise_by_setting, *, seed, folder=None, conversions=C
     # sampling error of each fraction (about 0.007 on 4096 conversions).
     folder = Path(folder or default_folder())
     compile_model(folder)
-
-    def fraction(job):
-        name, noise = job
-        return busy_fraction(params, noise, seed=seed, folder=folder, conversions=conversions, name=name)
-
     jobs = [("busy_target", analysis.DESIGN_NOISE_LSB8)]
     jobs += [(f"busy_{setting}", noise) for setting, noise in enumerate(noise_by_setting)]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        target, *fractions = pool.map(fraction, jobs)
+    target, *fractions = side_by_side(*[partial(busy_fraction, params, noise, seed=seed, folder=folder,
+                                                conversions=conversions, name=name) for name, noise in jobs])
     setting = min(range(len(fractions)), key=lambda number: abs(fractions[number] - target))
     return setting, fractions
 

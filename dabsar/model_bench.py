@@ -5,11 +5,11 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
 from dabsar import analysis, model
+from dabsar.model import side_by_side
 from dabsar.measure import TRIM_SETTINGS, MeasureError, finite_figure, read_figures, read_levels, read_trim
 from dabsar.trimmed import NOISE_DECK, RULE_ONLY, BenchError, FAULT, assemble, simulate, trim_bits
 
@@ -128,14 +128,6 @@ def sample_thresholds(nominal, netlist, folder, bits, sample):
     header = Path(folder) / f"header_{sample}.spice"
     header.write_text(mismatch_header(nominal, sample))
     return thresholds(header, netlist, folder, f"threshold_{sample}", bits)
-
-
-def side_by_side(*calls):
-    """The results of calls made side by side, in order. Every call ends before the
-    first error is raised."""
-    with ThreadPoolExecutor(max_workers=model.JOBS) as pool:
-        futures = [pool.submit(call) for call in calls]
-    return [future.result() for future in futures]
 
 
 def cdac_and_drift(header, netlist, folder, bits):
