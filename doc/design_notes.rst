@@ -380,7 +380,9 @@ on come from the comparator study of section 3.
        run on 0046526 but the model bench's, whose enob, enob_gain and
        model_tracks_analysis moved in their fourth digit and ripple_loss to
        0.003 bit at most. comp_delay at tt and ff_hot, handed out last of the
-       long runs (784 s in), still ends the spec stage.
+       long runs (784 s in), still ends the spec stage. The same run on commit
+       d5cb8db, which only moves the model's thread-pool helper, took 1526 s
+       with the same verdicts and figures.
    * - The first candidates for a planted circuit fault that moves a model
        figure were not caught: the reset devices of the integration nodes
        gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC
