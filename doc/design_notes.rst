@@ -350,7 +350,8 @@ on come from the comparator study of section 3.
        around the threshold after a 1; comp_offset: +-10 mV around decision
        8), so each ends in the same step as the wide search, which runs only
        when the narrow one ends at its edge. In signoff sim runs at tt on the
-       nominal sample every printed figure was the same as before, with 163
+       nominal sample every row figure was the same as before (comp_offset's
+       echoed distance_3 read 0.507813 in place of 0.507812), with 163
        decisions of 216 in comp_psr (113 s in place of 174 s), 150 transients
        of 192 in comp_delay, 22 of 29 in comp_memory and 48 of 60 in
        comp_offset; a scratch copy of each of the first three with its
