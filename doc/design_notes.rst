@@ -350,7 +350,7 @@ on come from the comparator study of section 3.
        around the threshold after a 1; comp_offset: +-10 mV around decision
        8), so each ends in the same step as the wide search, which runs only
        when the narrow one ends at its edge. In signoff sim runs at tt on the
-       nominal sample every row figure was the same as before (comp_offset's
+       nominal sample, comparator extracted, every row figure was the same as before (comp_offset's
        echoed distance_3 read 0.507813 in place of 0.507812), with 163
        decisions of 216 in comp_psr (113 s in place of 174 s), 150 transients
        of 192 in comp_delay, 22 of 29 in comp_memory and 48 of 60 in
@@ -368,7 +368,7 @@ on come from the comparator study of section 3.
        against 0.409901 LSB8 for setting 1 at tt), so the model bench's enob_gain
        at tt moved from 0.5148 to 0.5147.
        Tried and not kept: a step cap of 50 or 100 ps in place of 20 ps in
-       comp_psr (scratch runs at tt) ran up to three times faster but moved
+       comp_psr (scratch runs at tt, comparator extracted) ran up to three times faster but moved
        the shift of setting 0 by 0.06 and 0.19 mV; running decision_budget
        one setting a run at tt and ff_hot, and the model bench at a lower
        priority, gave 1642 s on commit 5a27867 against 1632 s on 4c12fa0 (the
