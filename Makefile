@@ -18,9 +18,9 @@ CONFIG       := signoff/dabsar.toml
 STDCELL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL          := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlist cosim synth logic typical clock-threshold corners crossings core model test clean
+.PHONY: all netlist cosim synth layouts logic typical clock-threshold corners crossings core model test clean
 
-all: netlist cosim synth build/layout/sar_comp.gds
+all: netlist cosim synth layouts
 
 # ---- leaf cells: xschem to SPICE ---------------------------------------------
 # xschem comments out the top .subckt line; it is restored so that the
@@ -60,13 +60,13 @@ logic: rtl/sar_ctrl.sv tests/logic/tb_sar_ctrl.sv
 # ---- benches ------------------------------------------------------------------
 CONVERSION_RUNS := build/signoff/dabsar.sim.conversion/spec/conversion
 
-typical: netlist cosim
+typical: netlist cosim layouts
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
 	$(PYTHON) -m dabsar.measure table $(CONVERSION_RUNS)/tt/run.log
 
 # The logic samples DEC on the rising clock, so the codes must not depend on
 # where the bridge puts that edge.
-clock-threshold: netlist cosim
+clock-threshold: netlist cosim layouts
 	@# the codes must match; the residue is read at the bridge's clock edge, so it moves by microvolts
 	for threshold in 0.3 0.7; do \
 	  signoff sim $(CONFIG) conversion --corner tt --samples 0 --at clk_th=$$threshold || exit 1; \
@@ -80,7 +80,7 @@ clock-threshold: netlist cosim
 
 CORNER_BENCHES := conversion cdac drift comp_noise comp_delay comp_psr comp_offset comp_memory
 
-corners: netlist cosim
+corners: netlist cosim layouts
 	-signoff sim $(CONFIG) $(CORNER_BENCHES) --corner tt,ss_cold,ff_hot
 
 # Each block's shortest bench at the crossings of the ranges, once and outside
@@ -88,24 +88,30 @@ corners: netlist cosim
 CROSSINGS        := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
 CROSSING_BENCHES := cdac drift comp_noise comp_delay
 
-crossings: netlist cosim core
+crossings: netlist cosim layouts
 	-signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
-# ---- comparator layout -------------------------------------------------------
-# Magic exits 0 when the script stops on an error, so the GDS is removed first
-# and must exist again afterwards.
+# ---- leaf layouts --------------------------------------------------------------
+# Every drawn leaf has its Magic script in layout/ and its own configuration of
+# kind analog. Magic exits 0 when a script stops on an error, so the GDS is
+# removed first and must exist again afterwards.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CONFIG  := signoff/sar_comp.toml
+DRAWN        := $(patsubst layout/%.tcl,%,$(wildcard layout/sar_*.tcl))
+LAYOUTS      := $(DRAWN:%=build/layout/%.gds)
 
-core: netlist build/layout/sar_comp.gds
-	signoff run $(CORE_CONFIG) --only drc,lvs,pex -j 1
-	signoff extract $(CORE_CONFIG) sar_comp
+layouts: $(LAYOUTS)
 
-build/layout/sar_comp.gds: layout/sar_comp.tcl
+core: netlist layouts
+	for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs,pex -j 1 || exit 1; \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comp.tcl < /dev/null > build/layout/sar_comp.log 2>&1
-	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/sar_comp.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/$*.log"; exit 1; }
 
 doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
@@ -125,7 +131,7 @@ SR_RUNS    := build/signoff/dabsar.sim.sr_demo/spec/sr_demo
 
 .PHONY: sr-demo datasheet
 
-sr-demo: netlist cosim
+sr-demo: netlist cosim layouts
 	$(SR_COMMAND)
 	$(PYTHON) -m dabsar.dither report $(SR_RUNS) --command "$(SR_COMMAND)"
 
@@ -144,7 +150,7 @@ test: all logic
 	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(PYTHON) rules/kit_rules.py build/layout/sar_comp.gds sar_comp > build/kit_rules.log 2>&1 & pids="$$pids $$!"; \
+	{ for cell in $(DRAWN); do $(PYTHON) rules/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; done; } > build/kit_rules.log 2>&1 & pids="$$pids $$!"; \
 	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & pids="$$pids $$!"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(TEST_LOGS); \
