@@ -92,7 +92,7 @@ chtl    ltl     0       1p
 set num_threads=1
 save clkc xdut.xa xdut.xb xdut.outa xdut.outb xdut.tail
 let lsb8 = 0.9/128
-let target = 0.37
+let target = 0.39
 let chosen = 0
 let chosen_noise = 1
 let failed = 0
@@ -188,7 +188,7 @@ while setting le last_run
 end
 
 * ---- report --------------------------------------------------------------------
-* The trim rule keeps the setting whose noise lies nearest 0.37 LSB8.
+* The trim rule keeps the setting whose noise lies nearest 0.39 LSB8.
 if pick lt 0
   let noise_lsb8 = chosen_noise
   let setting_chosen = chosen

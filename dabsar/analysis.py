@@ -19,7 +19,7 @@ import numpy as np
 
 from dabsar.measure import FULL_SCALE, LSB8, LSB10, MeasureError
 
-DESIGN_NOISE_LSB8 = 0.37
+DESIGN_NOISE_LSB8 = 0.39
 SEARCH_BITS       = 7
 DECISIONS         = 8
 MAX_REPEATS       = 3
