@@ -6,6 +6,9 @@
 .param vdd=1.2 vref=0.9
 .param vcm=0.651 vdiff=0 dvdd=0
 .param tr2=0 tr1=0 tr0=0
+* 5 points for the path rows, 10 for the model (decisions 5 to 7 and the supply)
+.param points=5
+.csparam points={points}
 
 * ---- supply and clock ----------------------------------------------------------
 vsup    vsup    0       {vdd+dvdd}
@@ -40,17 +43,25 @@ set num_threads=1
 save q qb
 
 * The common modes follow the alternating bit directions (bit 6 rising) from an
-* input common mode of 0.50 V, decision 8 first. One decision a run. The search
-* halves +-80 mV twelve times (39 uV), and CLKC stays low for 13 ns, since
-* decision 1 takes up to 12.4 ns at ss_cold. Decisions 1 to 4 first halve +-10 mV
-* around decision 8's threshold, on the same grid, so each ends in the same step;
-* the wide search runs only when one ends at that window's edge.
+* input common mode of 0.50 V, decision 8 first, then decisions 1 to 7, then
+* decision 8 with the supply 100 mV up and down. One decision a run, from a
+* reset as long as the operating point: the converter rests five periods before
+* decision 1, and a comparator fired every period decided decision 1 up to
+* 0.47 mV lower. The search halves +-80 mV twelve times (39 uV), and CLKC stays
+* low for 13 ns, since decision 1 takes up to 12.4 ns at ss_cold. Every other
+* point first halves +-10 mV around decision 8's threshold, on the same grid,
+* so each ends in the same step; the wide search runs only when one ends at
+* that window's edge.
+compose common values 0.651 0.5 0.725 0.6125 0.66875 0.640625 0.6546875 0.64765625 0.651 0.651
+compose stepped values 0 0 0 0 0 0 0 0 0.1 -0.1
 let grid = 0.16/2^12
 let clipped = 0
 let point = 0
-repeat 5
-  let cm = 0.651*(point = 0) + 0.5*(point = 1) + 0.725*(point = 2) + 0.6125*(point = 3) + 0.66875*(point = 4)
+while point < points
+  let cm = common[point]
+  let supply_step = stepped[point]
   alterparam vcm = $&cm
+  alterparam dvdd = $&supply_step
   if point = 0
     let wide = 1
     let low = -0.08
@@ -103,9 +114,22 @@ repeat 5
     echo error: the threshold at $&cm V lies at the edge of the +-80 mV search
     let clipped = 1
   end
+  let threshold_mv = middle*1e3
+  if point < 8
+    let decision = point + 8*(point = 0)
+    echo threshold_mv_$&decision = $&threshold_mv
+  end
+  if point = 8
+    let supply_up_mv = threshold_mv
+  end
+  if point = 9
+    let supply_mv_per_v = (supply_up_mv - threshold_mv)/0.2
+    echo supply_mv_per_v = $&supply_mv_per_v
+  end
   if point = 0
     let final = middle
-  else
+  end
+  if (point > 0) and (point < 5)
     let distance = (middle - final)*1e3
     echo distance_$&point = $&distance
     if point = 1

@@ -1,13 +1,14 @@
-* model_comparator: sar_comp supply sensitivity, memory and decision time at the final common mode, for the converter model
+* model_comparator: sar_comp memory and decision time at the final common mode, for the converter model
 * ------------------------------------------------------------------------------
-* model_comparator.sp  comparator supply, memory and decision time for the model
+* model_comparator.sp  comparator memory and decision time for the model
 * ------------------------------------------------------------------------------
-* One transient tracks the threshold at the final common mode in five segments,
+* One transient tracks the threshold at the final common mode in three segments,
 * one comparator decision a period. The first halves a step of 40 mV thirteen
 * times (10 uV at the end). The others start where the one before ended and
-* halve 1.25 mV eight times (+-2.5 mV, 10 uV at the end): supply up and down by
-* 100 mV, then a decision forced by 50 mV ahead of each search decision, high
-* and then low, for the threshold after a 1 and after a 0.
+* halve 1.25 mV eight times (+-2.5 mV, 10 uV at the end), with a decision forced
+* by 50 mV ahead of each search decision, high and then low, for the threshold
+* after a 1 and after a 0. The supply sensitivity is each sample's own, from
+* comp_offset.sp. The step cap is 20 ps, as in the static threshold benches.
 
 .param vdd=1.2 vref=0.9
 .param tr2=0 tr1=0 tr0=0
@@ -15,13 +16,12 @@
 .param tracking=1 vfirst=-50m vsecond=0
 
 * ---- segment schedule ------------------------------------------------------------
-* segment   0           1          2          3             4
-* mode      nominal     +100 mV    -100 mV    after a 1     after a 0
-* periods   14          9          9          17            17
-.func segment(k)  {(k >= 14) + (k >= 23) + (k >= 32) + (k >= 49)}
-.func first(g)    {g < 0.5 ? 0 : g < 1.5 ? 14 : g < 2.5 ? 23 : g < 3.5 ? 32 : 49}
-.func supply(g)   {abs(g - 1) < 0.5 ? 0.1 : abs(g - 2) < 0.5 ? -0.1 : 0}
-.func forced(g)   {abs(g - 3) < 0.5 ? 1 : abs(g - 4) < 0.5 ? -1 : 0}
+* segment   0           1             2
+* mode      nominal     after a 1     after a 0
+* periods   14          17            17
+.func segment(k)  {(k >= 14) + (k >= 31)}
+.func first(g)    {g < 0.5 ? 0 : g < 1.5 ? 14 : 31}
+.func forced(g)   {abs(g - 1) < 0.5 ? 1 : abs(g - 2) < 0.5 ? -1 : 0}
 .func odd(p)      {p - 2*floor(p/2) > 0.5}
 
 * Bench-only bookkeeping nodes: the period, the time into it, the decision the
@@ -36,7 +36,7 @@ bplace  place   0       v = v(period) - first(v(segnow))
 bplnext placenx 0       v = v(next) - first(v(segnext))
 
 * ---- supply and clock ----------------------------------------------------------
-bsup    vsup    0       v = vdd + (tracking > 0.5 && time > tfirst ? supply(v(segnext)) : 0)
+vsup    vsup    0       {vdd}
 rsup    vsup    vdd     1
 * Without decoupling, the supply node stopped a few mismatch samples with
 * "timestep too small"; 100 pF moved the thresholds by at most 0.06 mV.
@@ -56,17 +56,17 @@ rtr0    tr0s    ntrim0  1k
 * ---- search register -------------------------------------------------------------
 * Bench only: search holds the differential input on 1 F. After a search
 * decision a 6 ns current moves it by the step, down after a 1 and up after a
-* 0. In segments 3 and 4 the odd places are the forced decisions and take no
+* 0. In segments 1 and 2 the odd places are the forced decisions and take no
 * step.
 bstep   0       search  i = tracking > 0.5 && v(phase) > 34 && v(phase) < 40 &&
-+                           (v(segnow) < 2.5 ? v(place) >= 1 : v(place) >= 2 && odd(v(place)) < 0.5) ?
++                           (v(segnow) < 0.5 ? v(place) >= 1 : v(place) >= 2 && odd(v(place)) < 0.5) ?
 +                           -tanh((v(q) - v(qb))/0.1)*(v(segnow) < 0.5 ? wide : narrow)
-+                            *pow(2, 1 - (v(segnow) > 2.5 ? v(place)/2 : v(place)))/6n : 0
++                            *pow(2, 1 - (v(segnow) > 0.5 ? v(place)/2 : v(place)))/6n : 0
 csearch search  0       1
 rsearch search  0       1e9
 
 * ---- inputs on the CDAC top plates ---------------------------------------------
-bdiff   vdiff   0       v = tracking > 0.5 ? v(search) + (v(segnext) > 2.5 && odd(v(placenx)) ? forced(v(segnext))*force : 0)
+bdiff   vdiff   0       v = tracking > 0.5 ? v(search) + (v(segnext) > 0.5 && odd(v(placenx)) ? forced(v(segnext))*force : 0)
 +                           : (time < 60n ? vfirst : vsecond)
 binp    inps    0       v = 0.651 + 0.5*v(vdiff)
 binn    inns    0       v = 0.651 - 0.5*v(vdiff)
@@ -87,16 +87,14 @@ let missed = 0
 
 * ---- threshold in each segment -----------------------------------------------------
 * read 45 ns into the last period of the segment, after its last step
-tran 0.5n 4.145u
-let ends = vector(5)
+tran 20p 3.02u
+let ends = vector(3)
 let ends[0] = 14
-let ends[1] = 23
-let ends[2] = 32
-let ends[3] = 49
-let ends[4] = 66
-let thresholds = vector(5)
+let ends[1] = 31
+let ends[2] = 48
+let thresholds = vector(3)
 let index = 0
-repeat 5
+repeat 3
   let t_read = 20n + (ends[index] - 1)*62.5n + 45n
   meas tran found find v(search) at=$&t_read
   let thresholds[index] = found*1e3
@@ -107,26 +105,21 @@ if abs(thresholds[0]) > 79
   let missed = 1
 end
 let index = 1
-repeat 4
+repeat 2
   if abs(thresholds[index] - thresholds[index - 1]) > 2.45
     echo error: segment $&index ends at the edge of its +-2.5 mV search
     let missed = 1
   end
   let index = index + 1
 end
-let supply_mv_per_v = (thresholds[1] - thresholds[2])/0.2
-let memory_mv = thresholds[3] - thresholds[4]
+let memory_mv = thresholds[1] - thresholds[2]
 let value = thresholds[0]
 echo threshold_nominal_mv = $&value
 let value = thresholds[1]
-echo threshold_up_mv = $&value
-let value = thresholds[2]
-echo threshold_down_mv = $&value
-let value = thresholds[3]
 echo threshold_after_one_mv = $&value
-let value = thresholds[4]
+let value = thresholds[2]
 echo threshold_after_zero_mv = $&value
-print supply_mv_per_v memory_mv
+print memory_mv
 
 * the tran plot goes below, so the nominal threshold is kept as a string
 let value = thresholds[0]/1e3

@@ -26,7 +26,13 @@ MAX_REPEATS       = 3
 TABLE_3           = (-3, -1, 0, 1, 3)   # LSB10, the table in sar_ctrl
 
 PARAMETERS = ("noise_lsb8", "threshold_mv", "supply_mv_per_v", "memory_mv", "drift_lsb8",
-              "cdac_gain_error_pct", "t_decide_ns", "tau_ns", "vdd", "vref")
+              "cdac_gain_error_pct", "step_error_p_lsb8", "step_error_n_lsb8", "t_decide_ns", "tau_ns",
+              "vdd", "vref")
+
+# Parameters that are lists: their length and the number of their first entry
+# in the model's file (threshold_mv_1 is decision 1, step_error_p_lsb8_0 bit 0)
+LISTS = {"threshold_mv": (DECISIONS, 1), "step_error_p_lsb8": (SEARCH_BITS, 0),
+         "step_error_n_lsb8": (SEARCH_BITS, 0)}
 NON_NEGATIVE = ("noise_lsb8", "t_decide_ns", "tau_ns")
 POSITIVE     = ("vdd", "vref")
 
@@ -60,11 +66,12 @@ def check_params(params):
 
     checked = {}
     for name in PARAMETERS:
-        if name == "threshold_mv":
-            thresholds = params[name]
-            if not isinstance(thresholds, (list, tuple)) or len(thresholds) != DECISIONS:
-                raise ParameterError(f"threshold_mv must list {DECISIONS} thresholds, not {thresholds!r}")
-            checked[name] = [finite(f"threshold_mv_{k}", value) for k, value in enumerate(thresholds, 1)]
+        if name in LISTS:
+            length, first = LISTS[name]
+            values = params[name]
+            if not isinstance(values, (list, tuple)) or len(values) != length:
+                raise ParameterError(f"{name} must list {length} values, not {values!r}")
+            checked[name] = [finite(f"{name}_{k}", value) for k, value in enumerate(values, first)]
         else:
             checked[name] = finite(name, params[name])
     for name in NON_NEGATIVE:
@@ -77,10 +84,11 @@ def check_params(params):
 
 
 def ideal_params(noise_lsb8=DESIGN_NOISE_LSB8):
-    """Ideal thresholds, no memory, drift or gain error."""
+    """Ideal thresholds, no memory, drift, gain or step error."""
     return {"noise_lsb8": noise_lsb8, "threshold_mv": [0.0] * DECISIONS, "supply_mv_per_v": 0.0,
-            "memory_mv": 0.0, "drift_lsb8": 0.0, "cdac_gain_error_pct": 0.0, "t_decide_ns": 0.0,
-            "tau_ns": 0.0, "vdd": 1.2, "vref": 0.9}
+            "memory_mv": 0.0, "drift_lsb8": 0.0, "cdac_gain_error_pct": 0.0,
+            "step_error_p_lsb8": [0.0] * SEARCH_BITS, "step_error_n_lsb8": [0.0] * SEARCH_BITS,
+            "t_decide_ns": 0.0, "tau_ns": 0.0, "vdd": 1.2, "vref": 0.9}
 
 
 def check_repeats(repeats):
@@ -118,9 +126,22 @@ def decision(overdrive, sigma):
 # ==============================================================================
 
 def search_steps(params):
-    """DAC step of each search bit, in V, with the CDAC gain."""
+    """DAC steps of each search bit in V, (after a 0, after a 1), with the CDAC
+    gain and the step error of the plate that moves.
+
+    The plates start alternately on VSS (bits 6, 4, 2 and 0) and on VREF, so a
+    1 moves the N plate of an even bit and the P plate of an odd one, and a 0
+    the other plate.
+    """
     gain = 1.0 + params["cdac_gain_error_pct"] / 100.0
-    return [params["vref"] * gain / 2**k for k in range(1, SEARCH_BITS + 1)]
+    steps = []
+    for bit in reversed(range(SEARCH_BITS)):
+        ideal = params["vref"] * gain * 2**bit / 2**SEARCH_BITS
+        error_p = params["step_error_p_lsb8"][bit] * LSB8
+        error_n = params["step_error_n_lsb8"][bit] * LSB8
+        after_one, after_zero = (error_n, error_p) if bit % 2 == 0 else (error_p, error_n)
+        steps.append((ideal + after_zero, ideal + after_one))
+    return steps
 
 
 def code_probability(params, volts, repeats=MAX_REPEATS):
@@ -144,7 +165,7 @@ def code_probability(params, volts, repeats=MAX_REPEATS):
     # as either with equal weight
     paths = np.ones((volts.size, 1))
     dac = np.zeros(1)
-    for k, step in enumerate(search_steps(params), 1):
+    for k, (step_down, step_up) in enumerate(search_steps(params), 1):
         residue = volts[:, None] - dac[None, :]
         if k == 1:
             after_one = decision(residue - thresholds[0] + hysteresis(1), sigma)
@@ -154,7 +175,7 @@ def code_probability(params, volts, repeats=MAX_REPEATS):
             previous = np.arange(dac.size) & 1
             one, zero = decision(residue - thresholds[k - 1] + hysteresis(previous), sigma)
         paths = np.stack([paths * zero, paths * one], axis=-1).reshape(volts.size, -1)
-        dac = np.stack([dac - step, dac + step], axis=-1).reshape(-1)
+        dac = np.stack([dac - step_down, dac + step_up], axis=-1).reshape(-1)
 
     # Decision 8 and the repeats on the frozen residue, which drifts linearly
     # up to the third repeat; the chain holds the count and the last decision
@@ -294,6 +315,26 @@ def evaluate(params, *, repeats=MAX_REPEATS, amplitude_dbfs=-1.0, words=None, po
 def sndr_db(params, *, repeats=MAX_REPEATS, amplitude_dbfs=-1.0):
     """SNDR of the 10-bit word in dB."""
     return evaluate(params, repeats=repeats, amplitude_dbfs=amplitude_dbfs)["sndr_db"]
+
+
+# A die's offset is random, and the word's levels repeat every 2 LSB8, so the
+# gain on a fixed sine depends on where the offset puts the sine against them.
+OFFSETS = 8
+
+
+def offset_params(params, offsets=OFFSETS):
+    """params with each of offsets spread evenly over 2 LSB8 added to every threshold."""
+    checked = check_params(params)
+    spread = []
+    for k in range(offsets):
+        shift_mv = k * 2 * LSB8 * 1e3 / offsets
+        spread.append(dict(checked, threshold_mv=[value + shift_mv for value in checked["threshold_mv"]]))
+    return spread
+
+
+def worst_of(figures):
+    """The lowest ENOB and the lowest gain of a list of evaluate figures."""
+    return min(item["enob"] for item in figures), min(item["gain"] for item in figures)
 
 
 @functools.lru_cache(maxsize=None)

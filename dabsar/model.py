@@ -101,8 +101,9 @@ def params_text(params):
     checked = analysis.check_params(params)
     lines = []
     for name, value in checked.items():
-        if name == "threshold_mv":
-            lines += [f"threshold_mv_{k} {repr(level)}" for k, level in enumerate(value, 1)]
+        if name in analysis.LISTS:
+            first = analysis.LISTS[name][1]
+            lines += [f"{name}_{k} {repr(entry)}" for k, entry in enumerate(value, first)]
         else:
             lines.append(f"{name} {repr(value)}")
     return "\n".join(lines) + "\n"

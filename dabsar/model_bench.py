@@ -14,7 +14,7 @@ from dabsar.measure import TRIM_SETTINGS, MeasureError, finite_figure, read_figu
 from dabsar.trimmed import NOISE_DECK, RULE_ONLY, BenchError, FAULT, assemble, simulate, trim_bits
 
 ROOT            = Path(__file__).resolve().parent.parent
-THRESHOLD_DECK  = Path("benches/model_threshold.sp")
+THRESHOLD_DECK  = Path("benches/comp_offset.sp")
 COMPARATOR_DECK = Path("benches/model_comparator.sp")
 DRIFT_DECK      = Path("benches/drift.sp")
 CDAC_DECK       = Path("benches/cdac.sp")
@@ -36,8 +36,10 @@ MATCH_LEVELS = 6
 # the conversion bench runs at its own middle setting, and model_match follows it
 CONVERSION_TRIM = (0, 1, 1)
 
-THRESHOLD_FIGURES = [f"threshold_mv_{decision}" for decision in range(1, 9)]
-COMPARATOR_FIGURES = ("supply_mv_per_v", "memory_mv", "t_decide_ns", "tau_ns")
+THRESHOLD_FIGURES  = [f"threshold_mv_{decision}" for decision in range(1, 9)]
+COMPARATOR_FIGURES = ("memory_mv", "t_decide_ns", "tau_ns")
+STEP_FIGURES       = {side: [f"step_error_{side}_lsb8_{bit}" for bit in range(analysis.SEARCH_BITS)]
+                      for side in "pn"}
 
 
 # ---- decks at the corner ---------------------------------------------------------
@@ -70,12 +72,12 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-# The tracking decks stop now and then with "timestep too small" on one
-# mismatch sample (twice in 15 runs of the sign-off of 2026-12-25). Such a run
-# is repeated once with the step cap of its long transient moved, and a second
-# stop fails the bench.
-TRACKING_STEP = "tran 0.5n "
-RETRY_STEP    = "tran 0.4n "
+# The tracking deck stopped now and then with "timestep too small" on one
+# mismatch sample (twice in 15 runs of the sign-off of 2026-12-25, with a
+# 0.5 ns cap). Such a run is repeated once with the step cap of its
+# transients moved, and a second stop fails the bench.
+TRACKING_STEP = "tran 20p "
+RETRY_STEP    = "tran 25p "
 STOPPED       = re.compile(r"Timestep too small|simulation\(s\) aborted")
 
 
@@ -111,39 +113,47 @@ def trim_params(bits):
 
 
 def thresholds(header, netlist, folder, name, bits):
-    """Thresholds at the common modes of decisions 1 to 8, in mV."""
-    _, figures = run_deck(THRESHOLD_DECK, header, netlist, folder, name, trim_params(bits), retry=True)
-    values = figures_of(figures, THRESHOLD_FIGURES, name)
-    return [values[figure] for figure in THRESHOLD_FIGURES]
+    """Thresholds at the common modes of decisions 1 to 8 in mV, and the supply
+    sensitivity at that of decision 8, by the static search of the path rows."""
+    extra = trim_params(bits) + [".param points=10"]
+    _, figures = run_deck(THRESHOLD_DECK, header, netlist, folder, name, extra)
+    values = figures_of(figures, THRESHOLD_FIGURES + ["supply_mv_per_v"], name)
+    return {"threshold_mv": [values[figure] for figure in THRESHOLD_FIGURES],
+            "supply_mv_per_v": values["supply_mv_per_v"]}
 
 
 def comparator(header, netlist, folder, bits):
-    """Supply sensitivity, memory and decision time at the final common mode."""
+    """Memory and decision time at the final common mode."""
     _, figures = run_deck(COMPARATOR_DECK, header, netlist, folder, "comparator", trim_params(bits), retry=True)
     return figures_of(figures, COMPARATOR_FIGURES, "comparator")
 
 
-def sample_thresholds(nominal, netlist, folder, bits, sample):
-    """Thresholds of one fixed-seed mismatch sample."""
+def cdac(header, netlist, folder, name, bits):
+    """Gain error of the MSB step and every bit's step error on each side."""
+    extra = [f".param ntrim2={bits[0]} ntrim1={bits[1]} ntrim0={bits[2]}"]
+    _, figures = run_deck(CDAC_DECK, header, netlist, folder, name, extra)
+    values = figures_of(figures, ["gain_error_pct"] + STEP_FIGURES["p"] + STEP_FIGURES["n"], name)
+    return {"cdac_gain_error_pct": values["gain_error_pct"],
+            **{f"step_error_{side}_lsb8": [values[name] for name in names] for side, names in STEP_FIGURES.items()}}
+
+
+def drift(header, netlist, folder, bits):
+    extra = [f".param ntrim2={bits[0]} ntrim1={bits[1]} ntrim0={bits[2]}"]
+    _, figures = run_deck(DRIFT_DECK, header, netlist, folder, "drift", extra)
+    return figures_of(figures, ["drift_lsb8"], "drift")
+
+
+def sample_header(nominal, folder, sample):
+    """The header of one fixed-seed mismatch sample, written into folder."""
     header = Path(folder) / f"header_{sample}.spice"
     header.write_text(mismatch_header(nominal, sample))
-    return thresholds(header, netlist, folder, f"threshold_{sample}", bits)
+    return header
 
 
-def cdac_and_drift(header, netlist, folder, bits):
-    extra = [f".param ntrim2={bits[0]} ntrim1={bits[1]} ntrim0={bits[2]}"]
-    _, cdac = run_deck(CDAC_DECK, header, netlist, folder, "cdac", extra)
-    _, drift = run_deck(DRIFT_DECK, header, netlist, folder, "drift", extra)
-    values = figures_of(cdac, ["gain_error_pct"], "cdac")
-    values.update(figures_of(drift, ["drift_lsb8"], "drift"))
-    return {"cdac_gain_error_pct": values["gain_error_pct"], "drift_lsb8": values["drift_lsb8"]}
-
-
-def parameters(noise, threshold_mv, comparator_values, converter_values, env):
-    params = {"noise_lsb8": noise, "vdd": float(env["SIGNOFF_VDD"]), "vref": float(env["SIGNOFF_VREF"]),
-              "threshold_mv": threshold_mv}
-    params.update(comparator_values)
-    params.update(converter_values)
+def parameters(noise, env, *parts):
+    params = {"noise_lsb8": noise, "vdd": float(env["SIGNOFF_VDD"]), "vref": float(env["SIGNOFF_VREF"])}
+    for part in parts:
+        params.update(part)
     return analysis.check_params(params)
 
 
@@ -177,15 +187,21 @@ def model_bench(env):
     for number, fraction in enumerate(fractions):
         print(f"busy_fraction_setting_{number} = {fraction:.4f}")
 
-    # the converter, the comparator and each sample's thresholds, side by side
-    calls = [lambda: cdac_and_drift(header_path, netlist, folder, bits),
-             lambda: comparator(header_path, netlist, folder, bits)]
-    calls += [partial(sample_thresholds, nominal, netlist, folder, bits, sample) for sample in SAMPLES]
-    converter, comparator_values, *threshold_lists = side_by_side(*calls)
-    by_sample = dict(zip(SAMPLES, threshold_lists))
-
-    by_params = {sample: parameters(noise, by_sample[sample], comparator_values, converter, env)
-                 for sample in SAMPLES}
+    # each sample's thresholds, supply sensitivity and bit steps, and drift and
+    # the comparator at the corner, side by side, the long runs first
+    headers = {sample: sample_header(nominal, folder, sample) for sample in SAMPLES}
+    count = len(SAMPLES)
+    done = side_by_side(*[partial(thresholds, headers[sample], netlist, folder, f"threshold_{sample}", bits)
+                          for sample in SAMPLES],
+                        lambda: comparator(header_path, netlist, folder, bits),
+                        *[partial(cdac, headers[sample], netlist, folder, f"cdac_{sample}", bits)
+                          for sample in SAMPLES],
+                        lambda: drift(header_path, netlist, folder, bits))
+    threshold_values, (comparator_values,), cdac_values, (drift_values,) = (
+        done[:count], done[count:count + 1], done[count + 1:2 * count + 1], done[2 * count + 1:])
+    by_params = {sample: parameters(noise, env, threshold_values[index], comparator_values, cdac_values[index],
+                                    drift_values)
+                 for index, sample in enumerate(SAMPLES)}
     for sample, params in by_params.items():
         write_params(folder, f"sample_{sample}", params)
 
@@ -197,29 +213,42 @@ def model_bench(env):
         return partial(model.convert_sine, by_params[sample], seed=MODEL_SEED, conversions=conversions,
                        ripple_mv=ripple_mv, folder=model_folder, name=f"sample_{sample}_{name}")
 
+    # The worst of eight offsets over 2 LSB8 comes from the analysis, which the
+    # model tracks (model_tracks_analysis)
+    offsets = {sample: analysis.offset_params(by_params[sample]) for sample in SAMPLES}
     done = side_by_side(*[convert(sample, "quiet", ROW_CONVERSIONS) for sample in SAMPLES],
                         *[convert(sample, "level", RIPPLE_CONVERSIONS) for sample in SAMPLES],
                         *[convert(sample, "rippled", RIPPLE_CONVERSIONS, RIPPLE_MV) for sample in SAMPLES],
-                        *[partial(analysis.sndr_db, by_params[sample]) for sample in SAMPLES])
-    count = len(SAMPLES)
-    runs = {sample: done[index::count] for index, sample in enumerate(SAMPLES)}
+                        *[partial(analysis.sndr_db, by_params[sample]) for sample in SAMPLES],
+                        *[partial(analysis.evaluate, params) for sample in SAMPLES for params in offsets[sample]])
+    runs = {sample: done[index:4 * count:count] for index, sample in enumerate(SAMPLES)}
+    spread = done[4 * count:]
+    worst = {sample: analysis.worst_of(spread[index * analysis.OFFSETS:(index + 1) * analysis.OFFSETS])
+             for index, sample in enumerate(SAMPLES)}
 
     results = []
     for sample in SAMPLES:
         params = by_params[sample]
         quiet, level, rippled, expected = runs[sample]
+        enob_worst, gain_worst = worst[sample]
         results.append({
-            "enob":             quiet["enob"],
-            "enob8":            quiet["enob8"],
-            "enob_gain":        quiet["enob"] - quiet["enob8"],
-            "sndr_error_db":    abs(quiet["sndr_db"] - expected),
-            "ripple_enob_loss": level["enob"] - rippled["enob"],
+            "enob":                  quiet["enob"],
+            "enob8":                 quiet["enob8"],
+            "enob_gain":             quiet["enob"] - quiet["enob8"],
+            "sndr_error_db":         abs(quiet["sndr_db"] - expected),
+            "ripple_enob_loss":      level["enob"] - rippled["enob"],
+            "enob_worst_offset":     enob_worst,
+            "enob_gain_worst_offset": gain_worst,
         })
-        thresholds = " ".join(f"{value:.3f}" for value in params["threshold_mv"])
-        print(f"sample {sample}: thresholds {thresholds} mV, supply {params['supply_mv_per_v']:.3f} mV/V,"
+        thresholds_text = " ".join(f"{value:.3f}" for value in params["threshold_mv"])
+        steps = {side: " ".join(f"{value:+.3f}" for value in params[f"step_error_{side}_lsb8"]) for side in "pn"}
+        print(f"sample {sample}: thresholds {thresholds_text} mV, supply {params['supply_mv_per_v']:.3f} mV/V,"
               f" memory {params['memory_mv']:.4f} mV, SNDR {quiet['sndr_db']:.2f} dB (analysis {expected:.2f}),"
               f" ENOB {quiet['enob']:.3f}, code8 {quiet['enob8']:.3f},"
-              f" ripple loss {level['enob'] - rippled['enob']:.3f}")
+              f" ripple loss {level['enob'] - rippled['enob']:.3f},"
+              f" worst offset ENOB {enob_worst:.3f} gain {gain_worst:.3f}")
+        print(f"sample {sample}: step errors bit 0 to 6, P {steps['p']}, N {steps['n']} LSB8,"
+              f" CDAC gain error {params['cdac_gain_error_pct']:+.3f} %")
 
     # the worst sample of each figure
     print(f"enob = {min(result['enob'] for result in results):.4f}")
@@ -227,6 +256,8 @@ def model_bench(env):
     print(f"enob_gain = {min(result['enob_gain'] for result in results):.4f}")
     print(f"sndr_error_db = {max(result['sndr_error_db'] for result in results):.4f}")
     print(f"ripple_enob_loss = {max(result['ripple_enob_loss'] for result in results):.4f}")
+    print(f"enob_worst_offset = {min(result['enob_worst_offset'] for result in results):.4f}")
+    print(f"enob_gain_worst_offset = {min(result['enob_gain_worst_offset'] for result in results):.4f}")
 
 
 # ---- model against the transistors ---------------------------------------------
@@ -234,17 +265,18 @@ def model_bench(env):
 def match_bench(env):
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
-    (conversion_log, _), threshold_mv, comparator_values, converter = side_by_side(
+    (conversion_log, _), threshold_values, comparator_values, cdac_values, drift_values = side_by_side(
         lambda: run_deck(CONVERSION_DECK, header, netlist, folder, "conversion"),
         lambda: thresholds(header, netlist, folder, "threshold", CONVERSION_TRIM),
         lambda: comparator(header, netlist, folder, CONVERSION_TRIM),
-        lambda: cdac_and_drift(header, netlist, folder, CONVERSION_TRIM))
+        lambda: cdac(header, netlist, folder, "cdac", CONVERSION_TRIM),
+        lambda: drift(header, netlist, folder, CONVERSION_TRIM))
     try:
         volts, codes, _, _ = read_levels(conversion_log, MATCH_LEVELS)
     except MeasureError as error:
         raise BenchError(f"conversion: {error}") from None
 
-    params = parameters(0.0, threshold_mv, comparator_values, converter, env)
+    params = parameters(0.0, env, threshold_values, comparator_values, cdac_values, drift_values)
     write_params(folder, "nominal", params)
     modelled = model.convert_levels(params, volts, folder=Path(folder) / "model")
 

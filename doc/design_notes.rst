@@ -397,6 +397,31 @@ on come from the comparator study of section 3.
        and the rule can only take setting 0 (0.289 LSB8 at tt); the model's
        enob_gain then reads 0.448 to 0.466 on the five samples at tt
        (scratch runs, 65536 conversions), against 0.517 to 0.533 unpatched.
+   * - The model's threshold-tracking deck and comp_offset disagreed. At tt
+       on sample 3 at setting 3, the deck put decision 8 at 11.10 mV and
+       decisions 2 to 7 0.4 to 0.75 mV below it, where comp_offset's static
+       search gave 10.64 mV and decision 4 0.08 mV from it.
+     - Two causes, found in scratch runs at tt on sample 3 with the
+       extracted comparator. First, the deck's step cap. At setting 3 its
+       decision 8 read 11.10, 10.43, 10.41 and 10.65 mV with caps of 0.5 ns,
+       100, 50 and 20 ps, against comp_offset's 10.64 at 20 ps. At setting 2
+       (the one the trim rule now takes) and 20 ps it read 9.936 mV against
+       comp_offset's 9.941. Second, the deck fires the comparator every
+       period, while the converter rests it five periods before decision 1.
+       At the 0.50 V common mode of decision 1 the tracked threshold read
+       10.32 mV at 20 ps, 0.48 mV lower than 10.80 mV from a reset as long as
+       the operating point. Decisions 2 to 7 read 0.05 to 0.11 mV from the
+       static figures. Memory at 20 ps read 0 at 0.50 and 0.651 V
+       (threshold after a forced 1 less that after a forced 0), so the
+       shift does not depend on the last decision.
+     - The model bench takes every threshold from comp_offset.sp itself,
+       which searches decisions 1 to 8 and the supply 100 mV up and down when
+       it is given ten points in place of five, so the path rows and the
+       model read the same search on the same grid (9.941, 10.801, 9.746,
+       10.098, 9.902, 9.980, 10.020 and 9.980 mV for decisions 8 and 1 to 7,
+       94 s). The tracking deck was removed; model_comparator keeps memory and
+       decision time at 20 ps, and each sample's own supply sensitivity comes
+       from the same search.
 
 2. Supply step with mismatch
 ============================

@@ -18,6 +18,8 @@ package sar_model_pkg;
     real    memory_mv;
     real    drift_lsb8;
     real    cdac_gain_error_pct;
+    real    step_error_p_lsb8 [0:6];
+    real    step_error_n_lsb8 [0:6];
     real    t_decide_ns;
     real    tau_ns;
     real    vdd_nominal;
@@ -29,12 +31,16 @@ package sar_model_pkg;
     integer levels [0:4];
     bit     levels_given = 1'b0;
 
-    localparam int COUNT = 17;
+    localparam int COUNT = 31;
 
     string NAMES [0:COUNT - 1] = '{
         "noise_lsb8", "threshold_mv_1", "threshold_mv_2", "threshold_mv_3", "threshold_mv_4",
         "threshold_mv_5", "threshold_mv_6", "threshold_mv_7", "threshold_mv_8", "supply_mv_per_v",
-        "memory_mv", "drift_lsb8", "cdac_gain_error_pct", "t_decide_ns", "tau_ns", "vdd", "vref"
+        "memory_mv", "drift_lsb8", "cdac_gain_error_pct", "t_decide_ns", "tau_ns", "vdd", "vref",
+        "step_error_p_lsb8_0", "step_error_p_lsb8_1", "step_error_p_lsb8_2", "step_error_p_lsb8_3",
+        "step_error_p_lsb8_4", "step_error_p_lsb8_5", "step_error_p_lsb8_6",
+        "step_error_n_lsb8_0", "step_error_n_lsb8_1", "step_error_n_lsb8_2", "step_error_n_lsb8_3",
+        "step_error_n_lsb8_4", "step_error_n_lsb8_5", "step_error_n_lsb8_6"
     };
 
     // ==========================================================================
@@ -93,6 +99,10 @@ package sar_model_pkg;
                 14:      tau_ns              = value;
                 15:      vdd_nominal         = value;
                 16:      vref                = value;
+                17, 18, 19, 20, 21, 22, 23:
+                         step_error_p_lsb8[index - 17] = value;
+                24, 25, 26, 27, 28, 29, 30:
+                         step_error_n_lsb8[index - 24] = value;
                 default: $fatal(1, "model: %s line %0d has the unknown name %s", path, line_number, name);
             endcase
             if (seen[index])

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from dabsar import analysis                                                              # noqa: E402
 from dabsar.measure import LSB10, MeasureError, read_figures, read_trim, finite_figure   # noqa: E402
 
 SCRIPT       = "scripts/datasheet.py"
@@ -301,8 +302,8 @@ def repeat_histograms(text):
 # ==============================================================================
 
 def read_params(path):
-    """A model parameter file ('name value' lines, threshold_mv_1 to _8) as a params dict."""
-    params, thresholds = {}, {}
+    """A model parameter file ('name value' lines, lists as name_K) as a params dict."""
+    params, lists = {}, {}
     for line in read_log(path).splitlines():
         words = line.split()
         if not words:
@@ -313,14 +314,18 @@ def read_params(path):
             value = float(words[1])
         except ValueError:
             raise DatasheetError(f"{path}: {words[1]!r} is not a number") from None
-        match = re.fullmatch(r"threshold_mv_(\d+)", words[0])
-        if match:
-            thresholds[int(match[1])] = value
+        match = re.fullmatch(r"(\w+?)_(\d+)", words[0])
+        if match and match[1] in analysis.LISTS:
+            lists.setdefault(match[1], {})[int(match[2])] = value
         else:
             params[words[0]] = value
-    if sorted(thresholds) != list(range(1, len(thresholds) + 1)) or not thresholds:
-        raise DatasheetError(f"{path}: the thresholds are not numbered 1 to N")
-    params["threshold_mv"] = [thresholds[k] for k in sorted(thresholds)]
+    if "threshold_mv" not in lists:
+        raise DatasheetError(f"{path}: there are no thresholds")
+    for name, entries in lists.items():
+        first = analysis.LISTS[name][1]
+        if sorted(entries) != list(range(first, first + len(entries))):
+            raise DatasheetError(f"{path}: {name} is not numbered {first} to N")
+        params[name] = [entries[k] for k in sorted(entries)]
     return params
 
 

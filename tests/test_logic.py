@@ -62,9 +62,10 @@ def test_reset_unfinished(text):
 def test_params_file():
     lines = logic.ideal_params(0.37).splitlines()
     names = [line.split()[0] for line in lines]
-    assert len(lines) == 17 and len(set(names)) == 17
+    assert len(lines) == 31 and len(set(names)) == 31
     assert "noise_lsb8 0.37" in lines and "vref 0.9" in lines
     assert "threshold_mv_8 0.0" in lines
+    assert "step_error_p_lsb8_0 0.0" in lines and "step_error_n_lsb8_6 0.0" in lines
 
 
 # ---- Icarus ------------------------------------------------------------------
