@@ -38,8 +38,7 @@ CONVERSION_TRIM = (0, 1, 1)
 
 THRESHOLD_FIGURES  = [f"threshold_mv_{decision}" for decision in range(1, 9)]
 COMPARATOR_FIGURES = ("memory_mv", "t_decide_ns", "tau_ns")
-STEP_FIGURES       = {side: [f"step_error_{side}_lsb8_{bit}" for bit in range(analysis.SEARCH_BITS)]
-                      for side in "pn"}
+STEP_FIGURES       = {side: [f"step_{side}{bit}_lsb8" for bit in range(analysis.SEARCH_BITS)] for side in "pn"}
 
 
 # ---- decks at the corner ---------------------------------------------------------
@@ -129,12 +128,15 @@ def comparator(header, netlist, folder, bits):
 
 
 def cdac(header, netlist, folder, name, bits):
-    """Gain error of the MSB step and every bit's step error on each side."""
+    """Gain error of the MSB step, and each bit's step on each side less its
+    binary weight at that gain, in LSB8."""
     extra = [f".param ntrim2={bits[0]} ntrim1={bits[1]} ntrim0={bits[2]}"]
     _, figures = run_deck(CDAC_DECK, header, netlist, folder, name, extra)
     values = figures_of(figures, ["gain_error_pct"] + STEP_FIGURES["p"] + STEP_FIGURES["n"], name)
-    return {"cdac_gain_error_pct": values["gain_error_pct"],
-            **{f"step_error_{side}_lsb8": [values[name] for name in names] for side, names in STEP_FIGURES.items()}}
+    gain = 1 + values["gain_error_pct"] / 100
+    errors = {f"step_error_{side}_lsb8": [values[step] - 2**bit * gain for bit, step in enumerate(steps)]
+              for side, steps in STEP_FIGURES.items()}
+    return {"cdac_gain_error_pct": values["gain_error_pct"], **errors}
 
 
 def drift(header, netlist, folder, bits):
