@@ -8,6 +8,8 @@ tgsw_track: sampling switch tracking onto the top plate at mid-rail
 * ---- supplies ----------------------------------------------------------------
 vvdd    vdd_src  0        {vdd}
 rvdd    vdd_src  vdd      1
+
+* VREF drives nothing here and only sets LSB8
 vvref   vref_src 0        {vref}
 
 * ---- inputs ------------------------------------------------------------------
