@@ -204,3 +204,102 @@ the last column is ``signoff run signoff/dabsar.toml`` on the present design.
      - None in the design; the row stays printed, and the list of open items
        names it.
      - model bench at tt (enob_typ, stretch)
+
+4. The drawn core
+=================
+
+The plan's step that draws the CDAC, the switches and the drivers was read in the same
+way, by reading and hand calculation. Rows 20 to 30 below are its findings. Rows 22 to 24
+are fixed in the plan and are covered once the macro, the repeat count and the power
+breakdown are built, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A bit's step 0.1 LSB8 off binary on each side takes the worst ss_cold
+       sample's gain from 0.528 to 0.514 (bits 6 and 5) or 0.474 (all seven
+       alternating), while a model that scales ideal weights by the MSB's gain
+       still prints 0.510.
+     - enob_gain fails on silicon with CI green
+     - Every bit's step within 0.05 LSB8 of binary on each side and sample;
+       the model takes each sample's fourteen steps.
+     - cdac bench on five samples (cdac_step_error); model bench per-bit,
+       per-side steps
+   * - 21
+     - The comparator's n-well estimate lived in the sar_cdac schematic, so
+       drawing the array would drop it and centre Cu without it (0.2 % of
+       gain, 0.22 LSB8 at 0.8 V).
+     - costs the CDAC gain budget unseen
+     - The estimate sits beside the comparator in sar_analog.spice and in the
+       cdac bench; Cu is centred on the extracted Cp plus the estimate.
+     - cdac bench on the extracted array (cdac_gain); the tool row
+       comp_well_capacitance
+   * - 22
+     - A sensor-chip line on TopMetal2 over the top-plate straps couples about
+       2 fF (0.06 Cu), and a 1.2 V toggle moves a top plate by about 0.5 mV.
+     - a placed macro converts wrongly
+     - Shields beside, under and over every top-plate wire inside sar_cdac;
+       the macro keeps its own TopMetal2 off the array and its LEF obstructs
+       every layer there.
+     - cdac bench on the drawn array (cdac_coupling); the macro and its LEF
+       are the next step (signoff/pending)
+   * - 23
+     - A part trimmed for seven repeats and switched back to three keeps a
+       setting where the gain is 0.49, and an NREP change mid-conversion can
+       apply the wrong table.
+     - a locked row fails in use
+     - NREP registered at the start of tracking; the trim chosen again after
+       every NREP change.
+     - the next step, the programmable repeat count (signoff/pending)
+   * - 24
+     - One VDD for the comparator, the drivers and the kit cells cannot give
+       the four power shares that the datasheet is to print.
+     - the datasheet states unmeasured figures
+     - The comparator gets its own supply pin VDDA.
+     - the next step, the power breakdown (signoff/pending)
+   * - 25
+     - Sample 1 at ss_cold put decision 1 10.3 mV from decision 8, over its
+       10 mV budget, while the path rows ran at tt only.
+     - the locked gain row holds by 0.010 bit
+     - The path rows run at every corner on five samples.
+     - comp_offset at three corners (path_decision_1 to path_decision_4)
+   * - 26
+     - The model's tracking deck and comp_offset disagreed by up to 0.75 mV on
+       the same sample and setting.
+     - the gain row may be judged on a bench artefact
+     - The model takes its thresholds from comp_offset's own search; the
+       cause is in the design notes, section 1.
+     - model bench (comp_offset.sp with ten points)
+   * - 27
+     - Every sample got the nominal supply sensitivity, while comp_psr shows up
+       to 17.8 mV/V with mismatch.
+     - ripple_loss and the ENOB rows understate the supply
+     - Each sample's own sensitivity from the same search, 100 mV up and down.
+     - model bench (ripple_loss)
+   * - 28
+     - A disabled trim branch conducted from VDD through the enabled pair and
+       the tail for the rest of every evaluation: 8.35 of 23.9 uW.
+     - a third of the power wasted
+     - A disabled branch's source is held at VDD during reset only.
+     - comp_energy on the extracted comparator; power bench
+   * - 29
+     - `make typical` failed on a fresh clone: the simulating targets did not
+       build the layouts that signoff/dabsar.toml names.
+     - a new user's first run fails
+     - Every simulating target builds every drawn leaf; .ci/run runs
+       `make typical` first.
+     - .ci/run
+   * - 30
+     - The gain on a fixed sine depends on the die's offset modulo 2 LSB8: at
+       0.36 LSB8 with ideal thresholds it is 0.541 at 0 mV and 0.519 at 4 mV.
+     - the locked gain row holds only for lucky offsets
+     - The model bench reports the worst of eight offsets over 2 LSB8; the
+       trim target moves to 0.39 LSB8, where that worst case peaks.
+     - model bench at every corner (enob_gain_worst_offset, noise_trimmed)
