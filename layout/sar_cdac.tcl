@@ -1,0 +1,256 @@
+# ------------------------------------------------------------------------------
+# sar_cdac.tcl  differential MIM capacitor array, drawn in Magic
+# ------------------------------------------------------------------------------
+
+# The N array lies right of x = 0 and the P array is drawn by the same
+# procedures with every x negated, so the two are exact mirrors about the
+# comparator's axis. Within one array, column 0 is the dummy column nearest
+# the axis, columns 1 to 8 and rows 1 to 16 hold the 127 units and one dummy,
+# and column 9 and rows 0 and 17 close the dummy ring.
+
+set output build/layout/sar_cdac.gds
+
+drc off
+load sar_cdac -silent
+box values 0 0 0 0
+
+# ---- dimensions ----------------------------------------------------------------
+# The unit side must equal CU_SIDE_UM in scripts/gen_sar_cdac.py.
+set side     4.85
+set gap      3.0
+set pitch    [expr {$side + $gap}]
+set axis     3.5
+set columns  10
+set rows     18
+set bits     7
+
+set strap    1.64
+set inset    1.0
+set slot     0.7
+set bus_top  -3.5
+set bus_step 0.8
+set bottom   [expr {$bus_top - 6 * $bus_step - 1.0}]
+set right    [expr {$axis + ($columns - 1) * $pitch + $side + 3.0}]
+set top      [expr {($rows - 1) * $pitch + $side + 3.0}]
+set spine    [expr {$axis + $side + $gap / 2.0}]
+
+# ---- painting ----------------------------------------------------------------
+
+set mirror 0
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2 {action paint}} {
+    global mirror
+    if {$mirror} {
+        set left [expr {-$x2}]
+        set x2   [expr {-$x1}]
+        set x1   $left
+    }
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    $action $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc via3 {x y} {
+    pad m3   $x $y 0.30 0.30
+    pad m4   $x $y 0.30 0.30
+    pad via3 $x $y 0.20 0.20
+}
+
+proc via4 {x y} {
+    pad m4   $x $y 0.30 0.30
+    pad m5   $x $y 0.30 0.30
+    pad via4 $x $y 0.20 0.20
+}
+
+# TopVia1 with TopMetal1 at its least width
+proc via5 {x y} {
+    pad m5   $x $y 0.82 0.82
+    pad via5 $x $y 0.62 0.62
+    pad m6   $x $y 1.64 1.64
+}
+
+proc net_label {net layer x y} {
+    global mirror
+    if {$mirror} { set x [expr {-$x}] }
+    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
+    label $net c $layer
+}
+
+proc pin {net layer x y} {
+    net_label $net $layer $x $y
+    port make
+}
+
+# ---- placement ---------------------------------------------------------------
+
+proc site_x {column} {
+    global axis pitch
+    return [expr {$axis + $column * $pitch}]
+}
+
+proc site_y {row} {
+    global pitch
+    return [expr {$row * $pitch}]
+}
+
+# Units pair up point-symmetrically about the centre of the 8 x 16 field, so
+# every bit's centroid sits on it. Pairs of the lower half, taken row by row
+# in a serpentine, get their bit from the ruler sequence of their index (odd:
+# bit 6, twice odd: bit 5, ...), which spreads each bit over the field. Index
+# 32 (bit 1) and 64 (bit 0 with the inner dummy) are placed by hand.
+proc assign_bits {} {
+    global bit_of
+    set index 1
+    for {set r 0} {$r < 8} {incr r} {
+        for {set k 0} {$k < 8} {incr k} {
+            set c [expr {$r % 2 ? 7 - $k : $k}]
+            if {($c == 0 && $r == 0) || ($c == 3 && $r == 7)} { continue }
+            if {$index == 32} { incr index }
+            set zeros 0
+            while {($index >> $zeros) % 2 == 0} { incr zeros }
+            set bit [expr {6 - $zeros}]
+            set bit_of($c,$r) $bit
+            set bit_of([expr {7 - $c}],[expr {15 - $r}]) $bit
+            incr index
+        }
+    }
+    set bit_of(3,7) 1
+    set bit_of(4,8) 1
+    set bit_of(0,0) 0
+    set bit_of(7,15) dummy
+}
+
+# bit of the site at ring coordinates, or "dummy"
+proc site_bit {column row} {
+    global bit_of
+    if {$column < 1 || $column > 8 || $row < 1 || $row > 16} { return dummy }
+    return $bit_of([expr {$column - 1}],[expr {$row - 1}])
+}
+
+# ---- one array ---------------------------------------------------------------
+
+proc draw_array {side_name} {
+    global side gap pitch columns rows bits strap inset slot bus_top bus_step bottom right top spine
+
+    # Metal5 shield and dummy plates
+    # Metal5 is VSS everywhere first; each unit's bottom plate is then cut out
+    # of it with 0.3 um to spare, which leaves the shield mesh in the gaps.
+    rect m5 0 $bottom $right $top
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[site_bit $column $row] eq "dummy"} { continue }
+            set x [site_x $column]
+            set y [site_y $row]
+            rect m5 [expr {$x - 0.9}] [expr {$y - 1.45}] [expr {$x + $side + 0.9}] [expr {$y + $side + 0.9}] erase
+            rect m5 [expr {$x - 0.6}] [expr {$y - 1.15}] [expr {$x + $side + 0.6}] [expr {$y + $side + 0.6}]
+        }
+    }
+
+    # Units and dummies
+    # A unit's contact and TopMetal1 keep 1 um inside its MIM, which holds the
+    # TopMetal1 notch beside the spine at 1.68 um. A dummy has one contact cut
+    # in its centre, and its TopMetal1 leaves it away from the array to a
+    # TopVia1 onto the Metal5 of the next gap.
+    set highest [dict create]
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set x [site_x $column]
+            set y [site_y $row]
+            set bit [site_bit $column $row]
+            rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
+            if {$bit ne "dummy"} {
+                rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $side - $inset}] [expr {$y + $side - $inset}]
+                rect m6    [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $side - $inset}] [expr {$y + $side - $inset}]
+                set line_x [expr {$x + 0.4 + $bit * $slot}]
+                set via_y  [expr {$y - 0.95}]
+                via4 $line_x $via_y
+                dict set highest $column,$bit $via_y
+                continue
+            }
+            set cx [expr {$x + $side / 2.0}]
+            set cy [expr {$y + $side / 2.0}]
+            set reach [expr {$side / 2.0 + $gap / 2.0}]
+            if {$row == 0} {
+                lassign [list 0 -$reach] dx dy
+            } elseif {$row == $rows - 1 || $column > 0 && $column < $columns - 1} {
+                lassign [list 0 $reach] dx dy
+            } elseif {$column == $columns - 1} {
+                lassign [list $reach 0] dx dy
+            } else {
+                lassign [list -$reach 0] dx dy
+            }
+            pad mimcc $cx $cy $strap $strap
+            pad m6    $cx $cy $strap $strap
+            set px [expr {$cx + $dx}]
+            set py [expr {$cy + $dy}]
+            pad m6 [expr {($cx + $px) / 2.0}] [expr {($cy + $py) / 2.0}] \
+                   [expr {abs($dx) + $strap}] [expr {abs($dy) + $strap}]
+            via5 $px $py
+        }
+    }
+
+    # Top plate
+    # One TopMetal1 strap through the centre of every row, joined by the spine
+    # in the gap next to the axis. Each strap ends over the shield 1.5 um past
+    # its last unit, so every unit has the same TopMetal1 over its own plate.
+    set spine_top 0
+    for {set row 1} {$row <= 16} {incr row} {
+        set last 8
+        if {[site_bit 8 $row] eq "dummy"} { set last 7 }
+        set y [expr {[site_y $row] + $side / 2.0}]
+        set end [expr {[site_x $last] + $side + 1.5}]
+        rect m6 [expr {$spine - $strap / 2.0}] [expr {$y - $strap / 2.0}] $end [expr {$y + $strap / 2.0}]
+        set spine_top [expr {$y + $strap / 2.0}]
+    }
+    rect m6 [expr {$spine - $strap / 2.0}] $bottom [expr {$spine + $strap / 2.0}] $spine_top
+
+    # Bottom plates
+    # Metal4 lines under each column, one slot a bit, run down under the
+    # shield to a Metal3 bus a bit below the array. Each bus leaves on a
+    # Metal4 drop in its own column gap to the bottom edge.
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set bus_y [expr {$bus_top - (6 - $bit) * $bus_step}]
+        set drop_x [expr {[site_x [expr {$bit + 1}]] + $side + $gap / 2.0}]
+        set low $drop_x
+        set high $drop_x
+        for {set column 1} {$column <= 8} {incr column} {
+            if {![dict exists $highest $column,$bit]} { continue }
+            set line_x [expr {[site_x $column] + 0.4 + $bit * $slot}]
+            rect m4 [expr {$line_x - 0.15}] [expr {$bus_y - 0.15}] [expr {$line_x + 0.15}] [expr {[dict get $highest $column,$bit] + 0.15}]
+            via3 $line_x $bus_y
+            set low  [expr {min($low, $line_x)}]
+            set high [expr {max($high, $line_x)}]
+        }
+        rect m3 [expr {$low - 0.2}] [expr {$bus_y - 0.2}] [expr {$high + 0.2}] [expr {$bus_y + 0.2}]
+        rect m4 [expr {$drop_x - 0.15}] $bottom [expr {$drop_x + 0.15}] [expr {$bus_y + 0.15}]
+        via3 $drop_x $bus_y
+        pin B${side_name}$bit m4 $drop_x [expr {$bottom + 0.15}]
+    }
+    pin TOP$side_name m6 $spine [expr {$bottom + 0.5}]
+}
+
+# ---- both arrays ---------------------------------------------------------------
+
+assign_bits
+set mirror 1
+draw_array P
+set mirror 0
+draw_array N
+pin VSS m5 0 [expr {$bottom + 0.5}]
+
+# ---- output ------------------------------------------------------------------
+
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
