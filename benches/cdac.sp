@@ -62,7 +62,7 @@ xswn    vinn topn samp sampb vdd 0  sar_tgsw
 xdrvp   ap6 ap5 ap4 ap3 ap2 ap1 ap0 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref 0  sar_drv
 xdrvn   an6 an5 an4 an3 an2 an1 an0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref 0  sar_drv
 
-xdac    topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0  sar_cdac
+xdac    topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0  sar_cdac
 
 * ---- comparator input --------------------------------------------------------
 * The comparator held in reset loads the top plates, as it does while the
@@ -75,6 +75,10 @@ rtrim1  trim1_src ntrim1  1k
 rtrim0  trim0_src ntrim0  1k
 
 xcomp   vdd ntrim2 ntrim1 ntrim0 topp topn q qb vdd 0  sar_comp
+
+* n-well of the comparator's input RC, which the kit's Magic extraction leaves out
+xwellp  topp 0  cparasitic C=9f
+xwelln  topn 0  cparasitic C=9f
 xbq     qo  q   vdd 0  sg13g2_buf_1
 xbqb    qbo qb  vdd 0  sg13g2_buf_1
 

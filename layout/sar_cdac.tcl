@@ -6,7 +6,8 @@
 # procedures with every x negated, so the two are exact mirrors about the
 # comparator's axis. Within one array, column 0 is the dummy column nearest
 # the axis, columns 1 to 8 and rows 1 to 16 hold the 127 units and one dummy,
-# and column 9 and rows 0 and 17 close the dummy ring.
+# and column 9 and rows 0 and 17 close the dummy ring. Every port leaves on
+# the bottom edge.
 
 set output build/layout/sar_cdac.gds
 
@@ -15,24 +16,29 @@ load sar_cdac -silent
 box values 0 0 0 0
 
 # ---- dimensions ----------------------------------------------------------------
-# The unit side must equal CU_SIDE_UM in scripts/gen_sar_cdac.py.
-set side     4.85
-set gap      3.0
-set pitch    [expr {$side + $gap}]
+# The unit side must equal CU_SIDE_UM in scripts/gen_sar_cdac.py. Units sit
+# 1.5 um apart in a row, where only the strap crosses, and 3 um apart in a
+# column, where the row shield runs. The spine's gap is wider, so that the
+# spine keeps clear of the plates beside it.
+# Keep the side below 6.64 um. Beyond it the row straps lie more than 8 um
+# apart (Magic's fringe halo) and the extracted top plate gains about 40 fF
+# to the substrate, which no unit size can then balance.
+set side     6.5
+set gap      1.5
+set row_gap  3.0
+set spine_gap 9.0
 set axis     3.5
 set columns  10
 set rows     18
 set bits     7
 
 set strap    1.64
-set inset    1.0
+set overhang 0.9
 set slot     0.7
 set bus_top  -3.5
 set bus_step 0.8
+set pitch    [expr {$side + $row_gap}]
 set bottom   [expr {$bus_top - 6 * $bus_step - 1.0}]
-set right    [expr {$axis + ($columns - 1) * $pitch + $side + 3.0}]
-set top      [expr {($rows - 1) * $pitch + $side + 3.0}]
-set spine    [expr {$axis + $side + $gap / 2.0}]
 
 # ---- painting ----------------------------------------------------------------
 
@@ -94,14 +100,20 @@ proc pin {net layer x y} {
 # ---- placement ---------------------------------------------------------------
 
 proc site_x {column} {
-    global axis pitch
-    return [expr {$axis + $column * $pitch}]
+    global axis side gap spine_gap
+    if {$column == 0} { return $axis }
+    set x [expr {$axis + $side + $spine_gap + ($column - 1) * ($side + $gap)}]
+    return $x
 }
 
 proc site_y {row} {
     global pitch
     return [expr {$row * $pitch}]
 }
+
+set right    [expr {[site_x 9] + $side + 3.0}]
+set top      [expr {[site_y 17] + $side + 3.0}]
+set spine    [expr {$axis + $side + $spine_gap / 2.0}]
 
 # Units pair up point-symmetrically about the centre of the 8 x 16 field, so
 # every bit's centroid sits on it. Pairs of the lower half, taken row by row
@@ -140,25 +152,44 @@ proc site_bit {column row} {
 # ---- one array ---------------------------------------------------------------
 
 proc draw_array {side_name} {
-    global side gap pitch columns rows bits strap inset slot bus_top bus_step bottom right top spine
+    global side gap row_gap pitch columns rows bits strap overhang slot bus_top bus_step bottom right top spine
 
     # Metal5 shield and dummy plates
-    # Metal5 is VSS everywhere first; each unit's bottom plate is then cut out
-    # of it with 0.3 um to spare, which leaves the shield mesh in the gaps.
+    # Metal5 is VSS everywhere first. Each row of units is then cut out of it
+    # from the dummy column by the axis to the far dummy column, 0.3 um clear
+    # of the plates, and the bottom plates are painted back. What stays is the
+    # ring, the shield strips between the rows, which cover the bottom-plate
+    # lines where they cross, and the plate under the buses. The spine and the
+    # straps between units have nothing under them but the substrate.
     rect m5 0 $bottom $right $top
-    for {set column 0} {$column < $columns} {incr column} {
-        for {set row 0} {$row < $rows} {incr row} {
-            if {[site_bit $column $row] eq "dummy"} { continue }
+    set band_left  [expr {[site_x 0] + $side + 0.9}]
+    set band_right [expr {[site_x 9] - 0.6}]
+    for {set row 1} {$row <= 16} {incr row} {
+        set y [site_y $row]
+        rect m5 $band_left [expr {$y - 1.45}] $band_right [expr {$y + $side + 0.9}] erase
+    }
+    for {set column 1} {$column <= 8} {incr column} {
+        for {set row 1} {$row <= 16} {incr row} {
             set x [site_x $column]
             set y [site_y $row]
-            rect m5 [expr {$x - 0.9}] [expr {$y - 1.45}] [expr {$x + $side + 0.9}] [expr {$y + $side + 0.9}] erase
-            rect m5 [expr {$x - 0.6}] [expr {$y - 1.15}] [expr {$x + $side + 0.6}] [expr {$y + $side + 0.6}]
+            set high [expr {$y + $side + 0.6}]
+            if {[site_bit $column $row] eq "dummy"} { set high [expr {$y + $side + 1.0}] }
+            rect m5 [expr {$x - 0.6}] [expr {$y - 1.15}] [expr {$x + $side + 0.6}] $high
         }
     }
 
+    # A VSS strip stands 0.3 um from the first column's plates, where the
+    # next unit's plate would be. It keeps the spine out of those plates'
+    # fringe, so that they couple to the top plate as every other unit does.
+    set strip_x [expr {[site_x 1] - 0.6 - ($gap - 1.2)}]
+    for {set row 1} {$row <= 16} {incr row} {
+        set y [site_y $row]
+        rect m5 [expr {$strip_x - 0.6}] [expr {$y - 1.45}] $strip_x [expr {$y + $side + 0.9}]
+    }
+
     # Units and dummies
-    # A unit's contact and TopMetal1 keep 1 um inside its MIM, which holds the
-    # TopMetal1 notch beside the spine at 1.68 um. A dummy has one contact cut
+    # A unit's contact is one row of cuts under the row's strap, so that
+    # little TopMetal1 lies over the array. A dummy has one contact cut
     # in its centre, and its TopMetal1 leaves it away from the array to a
     # TopVia1 onto the Metal5 of the next gap.
     set highest [dict create]
@@ -169,8 +200,8 @@ proc draw_array {side_name} {
             set bit [site_bit $column $row]
             rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
             if {$bit ne "dummy"} {
-                rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $side - $inset}] [expr {$y + $side - $inset}]
-                rect m6    [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $side - $inset}] [expr {$y + $side - $inset}]
+                set cy [expr {$y + $side / 2.0}]
+                rect mimcc [expr {$x + 0.2}] [expr {$cy - $strap / 2.0}] [expr {$x + $side - 0.2}] [expr {$cy + $strap / 2.0}]
                 set line_x [expr {$x + 0.4 + $bit * $slot}]
                 set via_y  [expr {$y - 0.95}]
                 via4 $line_x $via_y
@@ -179,7 +210,7 @@ proc draw_array {side_name} {
             }
             set cx [expr {$x + $side / 2.0}]
             set cy [expr {$y + $side / 2.0}]
-            set reach [expr {$side / 2.0 + $gap / 2.0}]
+            set reach [expr {$side / 2.0 + 1.5}]
             if {$row == 0} {
                 lassign [list 0 -$reach] dx dy
             } elseif {$row == $rows - 1 || $column > 0 && $column < $columns - 1} {
@@ -201,14 +232,15 @@ proc draw_array {side_name} {
 
     # Top plate
     # One TopMetal1 strap through the centre of every row, joined by the spine
-    # in the gap next to the axis. Each strap ends over the shield 1.5 um past
-    # its last unit, so every unit has the same TopMetal1 over its own plate.
+    # in the gap next to the axis. Each strap runs on 0.9 um past its last
+    # unit, as far as it reaches across every gap, so that every unit has the
+    # same TopMetal1 over and beside its own plate.
     set spine_top 0
     for {set row 1} {$row <= 16} {incr row} {
         set last 8
         if {[site_bit 8 $row] eq "dummy"} { set last 7 }
         set y [expr {[site_y $row] + $side / 2.0}]
-        set end [expr {[site_x $last] + $side + 1.5}]
+        set end [expr {[site_x $last] + $side + $overhang}]
         rect m6 [expr {$spine - $strap / 2.0}] [expr {$y - $strap / 2.0}] $end [expr {$y + $strap / 2.0}]
         set spine_top [expr {$y + $strap / 2.0}]
     }

@@ -10,12 +10,12 @@ from pathlib import Path
 # Re-size the array here and in layout/sar_cdac.tcl together. The side is
 # chosen so that each top plate's parasitic (CP_FF) equals one unit, which
 # stands in for the dummy unit: 127 Cu + Cp = 128 Cu.
-CU_SIDE_UM   = 4.85
+CU_SIDE_UM   = 6.5
 CAREA_FF_UM2 = 1.5
 CEDGE_FF_UM  = 0.04
 
 # ---- top-plate parasitic, fF a side ------------------------------------------
-WIRE_FF       = 8.0                 # array wiring, extracted from layout/sar_cdac.tcl
+WIRE_FF       = 55.1                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
 SWITCH_FF     = 11.6                # sar_tgsw off, twice the 5.8 fF of the half-width gate (.ac at tt)
 COMPARATOR_FF = 7.5                 # sar_comp input, extracted, from the MSB step of the cdac bench at tt
 WELL_FF       = 9.0                 # n-well of sar_comp's input RC, in sar_analog.spice beside the comparator

@@ -32,7 +32,7 @@ xdrv_p      ap6 ap5 ap4 ap3 ap2 ap1 ap0 bp6 bp5 bp4 bp3 bp2 bp1 bp0 VREF VSS sar
 xdrv_n      an6 an5 an4 an3 an2 an1 an0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VREF VSS sar_drv
 
 * ---- capacitor array ---------------------------------------------------------
-xcdac       topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sar_cdac
+xcdac       topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VSS sar_cdac
 
 * ---- comparator and clock gate -----------------------------------------------
 * CLKC = CLK or not CMPEN; CMPEN moves only while CLK is high, so no glitch
@@ -42,6 +42,11 @@ xbuf_trim1  ntrim1_buf NTRIM1 VDD VSS sg13g2_buf_1
 xbuf_trim0  ntrim0_buf NTRIM0 VDD VSS sg13g2_buf_1
 xgate       clkc   CLK    cmpen_buf VDD VSS sg13g2_nand2b_1
 xcomp       clkc   ntrim2_buf ntrim1_buf ntrim0_buf topp topn q qb VDD VSS sar_comp
+
+* The kit's Magic extraction gives n-wells no capacitance, so the n-well of
+* each comparator input's RC is estimated here (9 fF a side).
+xwell_p     topp   VSS    cparasitic C=9f
+xwell_n     topn   VSS    cparasitic C=9f
 
 * QB carries a matching load, so the latch sees equal capacitance
 xbuf_dec    DEC    q      VDD VSS sg13g2_buf_1
