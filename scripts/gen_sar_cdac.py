@@ -7,15 +7,18 @@ import argparse
 from pathlib import Path
 
 # ---- unit capacitor ----------------------------------------------------------
-# Re-size the array here and in layout/sar_cdac.tcl together. The side is
-# chosen so that each top plate's parasitic (CP_FF) equals one unit, which
-# stands in for the dummy unit: 127 Cu + Cp = 128 Cu.
-CU_SIDE_UM   = 6.5
+# Re-size the array here and in layout/sar_cdac.tcl together. Each top
+# plate's parasitic (CP_FF) stands in for the missing dummy unit, so 127 Cu +
+# Cp must equal 128 Cu within 0.5 %. Centring Cp on Cu would take a unit near
+# 80 fF, past the side at which the extracted Cp jumps (layout/sar_cdac.tcl)
+# and beyond what the switch tracks at ss_cold. The side is therefore the
+# largest that tracks within 0.1 LSB8 there (cdac bench, extracted array).
+CU_SIDE_UM   = 6.0
 CAREA_FF_UM2 = 1.5
 CEDGE_FF_UM  = 0.04
 
 # ---- top-plate parasitic, fF a side ------------------------------------------
-WIRE_FF       = 55.1                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
+WIRE_FF       = 51.6                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
 SWITCH_FF     = 11.6                # sar_tgsw off, twice the 5.8 fF of the half-width gate (.ac at tt)
 COMPARATOR_FF = 7.5                 # sar_comp input, extracted, from the MSB step of the cdac bench at tt
 WELL_FF       = 9.0                 # n-well of sar_comp's input RC, in sar_analog.spice beside the comparator
