@@ -115,31 +115,42 @@ set right    [expr {[site_x 9] + $side + 3.0}]
 set top      [expr {[site_y 17] + $side + 3.0}]
 set spine    [expr {$axis + $side + $spine_gap / 2.0}]
 
-# Units pair up point-symmetrically about the centre of the 8 x 16 field, so
-# every bit's centroid sits on it. Pairs of the lower half, taken row by row
-# in a serpentine, get their bit from the ruler sequence of their index (odd:
-# bit 6, twice odd: bit 5, ...), which spreads each bit over the field. Index
-# 32 (bit 1) and 64 (bit 0 with the inner dummy) are placed by hand.
+# Bits of the 8 x 16 field, top row first, the axis on the left (d: dummy).
+# Units pair up point-symmetrically about the field's centre, so every bit's
+# centroid sits on it. The pairs are spread so that each bit also takes its
+# share of the field's second moments and of the edge sites, which cancels
+# a bowl-shaped gradient and the edge units' extra coupling. Bit 0 and the
+# inner dummy take two corners.
+set field {
+    5666564d
+    65666635
+    35466456
+    52615625
+    46463666
+    66556556
+    46534466
+    66556666
+    66665566
+    66443564
+    65565566
+    66636464
+    52651625
+    65466453
+    53666656
+    04656665
+}
+
 proc assign_bits {} {
-    global bit_of
-    set index 1
-    for {set r 0} {$r < 8} {incr r} {
-        for {set k 0} {$k < 8} {incr k} {
-            set c [expr {$r % 2 ? 7 - $k : $k}]
-            if {($c == 0 && $r == 0) || ($c == 3 && $r == 7)} { continue }
-            if {$index == 32} { incr index }
-            set zeros 0
-            while {($index >> $zeros) % 2 == 0} { incr zeros }
-            set bit [expr {6 - $zeros}]
-            set bit_of($c,$r) $bit
-            set bit_of([expr {7 - $c}],[expr {15 - $r}]) $bit
-            incr index
+    global bit_of field
+    set row 15
+    foreach line $field {
+        for {set c 0} {$c < 8} {incr c} {
+            set bit [string index $line $c]
+            if {$bit eq "d"} { set bit dummy }
+            set bit_of($c,$row) $bit
         }
+        incr row -1
     }
-    set bit_of(3,7) 1
-    set bit_of(4,8) 1
-    set bit_of(0,0) 0
-    set bit_of(7,15) dummy
 }
 
 # bit of the site at ring coordinates, or "dummy"

@@ -18,7 +18,7 @@ CAREA_FF_UM2 = 1.5
 CEDGE_FF_UM  = 0.04
 
 # ---- top-plate parasitic, fF a side ------------------------------------------
-WIRE_FF       = 51.6                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
+WIRE_FF       = 51.5                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
 SWITCH_FF     = 11.6                # sar_tgsw off, twice the 5.8 fF of the half-width gate (.ac at tt)
 COMPARATOR_FF = 7.5                 # sar_comp input, extracted, from the MSB step of the cdac bench at tt
 WELL_FF       = 9.0                 # n-well of sar_comp's input RC, in sar_analog.spice beside the comparator
