@@ -22,23 +22,23 @@ box values 0 0 0 0
 # spine keeps clear of the plates beside it.
 # Keep the side below 6.64 um. Beyond it the row straps lie more than 8 um
 # apart (Magic's fringe halo) and the extracted top plate gains about 40 fF
-# to the substrate, which no unit size can then balance.
-set side     6.0
-set gap      1.5
-set row_gap  3.0
+# to the substrate.
+set side      6.0
+set gap       1.5
+set row_gap   3.0
 set spine_gap 9.0
-set axis     3.5
-set columns  10
-set rows     18
-set bits     7
+set axis      3.5
+set columns   10
+set rows      18
+set bits      7
 
-set strap    1.64
-set overhang 0.9
-set slot     0.7
-set bus_top  -3.5
-set bus_step 0.8
-set pitch    [expr {$side + $row_gap}]
-set bottom   [expr {$bus_top - 6 * $bus_step - 1.0}]
+set strap     1.64
+set overhang  0.9
+set slot      0.7
+set bus_top   -3.5
+set bus_step  0.8
+set pitch     [expr {$side + $row_gap}]
+set bottom    [expr {$bus_top - 6 * $bus_step - 1.0}]
 
 # ---- painting ----------------------------------------------------------------
 
@@ -102,8 +102,7 @@ proc pin {net layer x y} {
 proc site_x {column} {
     global axis side gap spine_gap
     if {$column == 0} { return $axis }
-    set x [expr {$axis + $side + $spine_gap + ($column - 1) * ($side + $gap)}]
-    return $x
+    return [expr {$axis + $side + $spine_gap + ($column - 1) * ($side + $gap)}]
 }
 
 proc site_y {row} {
@@ -111,9 +110,9 @@ proc site_y {row} {
     return [expr {$row * $pitch}]
 }
 
-set right    [expr {[site_x 9] + $side + 3.0}]
-set top      [expr {[site_y 17] + $side + 3.0}]
-set spine    [expr {$axis + $side + $spine_gap / 2.0}]
+set right     [expr {[site_x 9] + $side + 3.0}]
+set top       [expr {[site_y 17] + $side + 3.0}]
+set spine     [expr {$axis + $side + $spine_gap / 2.0}]
 
 # Bits of the 8 x 16 field, top row first, the axis on the left (d: dummy).
 # Units pair up point-symmetrically about the field's centre, so every bit's
@@ -163,15 +162,15 @@ proc site_bit {column row} {
 # ---- one array ---------------------------------------------------------------
 
 proc draw_array {side_name} {
-    global side gap row_gap pitch columns rows bits strap overhang slot bus_top bus_step bottom right top spine
+    global side gap columns rows bits strap overhang slot bus_top bus_step bottom right top spine
 
     # Metal5 shield and dummy plates
     # Metal5 is VSS everywhere first. Each row of units is then cut out of it
     # from the dummy column by the axis to the far dummy column, 0.3 um clear
     # of the plates, and the bottom plates are painted back. What stays is the
     # ring, the shield strips between the rows, which cover the bottom-plate
-    # lines where they cross, and the plate under the buses. The spine and the
-    # straps between units have nothing under them but the substrate.
+    # lines where they cross, and the plate under the buses. Within the array
+    # the spine and the straps between units have only substrate under them.
     rect m5 0 $bottom $right $top
     set band_left  [expr {[site_x 0] + $side + 0.9}]
     set band_right [expr {[site_x 9] - 0.6}]
