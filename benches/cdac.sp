@@ -136,226 +136,78 @@ echo gain_error_pct = $&gain_error_pct
 
 * ---- bit steps ---------------------------------------------------------------
 * Each step is read on both top plates 55 ns after its driver input's edge,
-* less the drift of the 10 ns before the edge carried over the same time. A
-* step is signed by its plate's direction. The unit step of a side is the least
-* squares fit of its seven steps to 1, 2, ... 64 units, so the gain error stays
-* with gain_error_pct and each bit's error from binary is what remains.
-meas tran p6_oa find v(topp) at=427n
-meas tran p6_ob find v(topp) at=437n
-meas tran p6_oc find v(topp) at=492.5n
-meas tran p6_xa find v(topn) at=427n
-meas tran p6_xb find v(topn) at=437n
-meas tran p6_xc find v(topn) at=492.5n
-let step_p6 = ((p6_oc - p6_ob) - (p6_ob - p6_oa) * 5.55)
-let cross_p6 = ((p6_xc - p6_xb) - (p6_xb - p6_xa) * 5.55)
-meas tran p5_oa find v(topp) at=552n
-meas tran p5_ob find v(topp) at=562n
-meas tran p5_oc find v(topp) at=617.5n
-meas tran p5_xa find v(topn) at=552n
-meas tran p5_xb find v(topn) at=562n
-meas tran p5_xc find v(topn) at=617.5n
-let step_p5 = -((p5_oc - p5_ob) - (p5_ob - p5_oa) * 5.55)
-let cross_p5 = -((p5_xc - p5_xb) - (p5_xb - p5_xa) * 5.55)
-meas tran p4_oa find v(topp) at=614.5n
-meas tran p4_ob find v(topp) at=624.5n
-meas tran p4_oc find v(topp) at=680n
-meas tran p4_xa find v(topn) at=614.5n
-meas tran p4_xb find v(topn) at=624.5n
-meas tran p4_xc find v(topn) at=680n
-let step_p4 = ((p4_oc - p4_ob) - (p4_ob - p4_oa) * 5.55)
-let cross_p4 = ((p4_xc - p4_xb) - (p4_xb - p4_xa) * 5.55)
-meas tran p3_oa find v(topp) at=677n
-meas tran p3_ob find v(topp) at=687n
-meas tran p3_oc find v(topp) at=742.5n
-meas tran p3_xa find v(topn) at=677n
-meas tran p3_xb find v(topn) at=687n
-meas tran p3_xc find v(topn) at=742.5n
-let step_p3 = -((p3_oc - p3_ob) - (p3_ob - p3_oa) * 5.55)
-let cross_p3 = -((p3_xc - p3_xb) - (p3_xb - p3_xa) * 5.55)
-meas tran p2_oa find v(topp) at=739.5n
-meas tran p2_ob find v(topp) at=749.5n
-meas tran p2_oc find v(topp) at=805n
-meas tran p2_xa find v(topn) at=739.5n
-meas tran p2_xb find v(topn) at=749.5n
-meas tran p2_xc find v(topn) at=805n
-let step_p2 = ((p2_oc - p2_ob) - (p2_ob - p2_oa) * 5.55)
-let cross_p2 = ((p2_xc - p2_xb) - (p2_xb - p2_xa) * 5.55)
-meas tran p1_oa find v(topp) at=802n
-meas tran p1_ob find v(topp) at=812n
-meas tran p1_oc find v(topp) at=867.5n
-meas tran p1_xa find v(topn) at=802n
-meas tran p1_xb find v(topn) at=812n
-meas tran p1_xc find v(topn) at=867.5n
-let step_p1 = -((p1_oc - p1_ob) - (p1_ob - p1_oa) * 5.55)
-let cross_p1 = -((p1_xc - p1_xb) - (p1_xb - p1_xa) * 5.55)
-meas tran p0_oa find v(topp) at=864.5n
-meas tran p0_ob find v(topp) at=874.5n
-meas tran p0_oc find v(topp) at=930n
-meas tran p0_xa find v(topn) at=864.5n
-meas tran p0_xb find v(topn) at=874.5n
-meas tran p0_xc find v(topn) at=930n
-let step_p0 = ((p0_oc - p0_ob) - (p0_ob - p0_oa) * 5.55)
-let cross_p0 = ((p0_xc - p0_xb) - (p0_xb - p0_xa) * 5.55)
-meas tran n6_oa find v(topn) at=927n
-meas tran n6_ob find v(topn) at=937n
-meas tran n6_oc find v(topn) at=992.5n
-meas tran n6_xa find v(topp) at=927n
-meas tran n6_xb find v(topp) at=937n
-meas tran n6_xc find v(topp) at=992.5n
-let step_n6 = ((n6_oc - n6_ob) - (n6_ob - n6_oa) * 5.55)
-let cross_n6 = ((n6_xc - n6_xb) - (n6_xb - n6_xa) * 5.55)
-meas tran n5_oa find v(topn) at=989.5n
-meas tran n5_ob find v(topn) at=999.5n
-meas tran n5_oc find v(topn) at=1055n
-meas tran n5_xa find v(topp) at=989.5n
-meas tran n5_xb find v(topp) at=999.5n
-meas tran n5_xc find v(topp) at=1055n
-let step_n5 = -((n5_oc - n5_ob) - (n5_ob - n5_oa) * 5.55)
-let cross_n5 = -((n5_xc - n5_xb) - (n5_xb - n5_xa) * 5.55)
-meas tran n4_oa find v(topn) at=1052n
-meas tran n4_ob find v(topn) at=1062n
-meas tran n4_oc find v(topn) at=1117.5n
-meas tran n4_xa find v(topp) at=1052n
-meas tran n4_xb find v(topp) at=1062n
-meas tran n4_xc find v(topp) at=1117.5n
-let step_n4 = ((n4_oc - n4_ob) - (n4_ob - n4_oa) * 5.55)
-let cross_n4 = ((n4_xc - n4_xb) - (n4_xb - n4_xa) * 5.55)
-meas tran n3_oa find v(topn) at=1114.5n
-meas tran n3_ob find v(topn) at=1124.5n
-meas tran n3_oc find v(topn) at=1180n
-meas tran n3_xa find v(topp) at=1114.5n
-meas tran n3_xb find v(topp) at=1124.5n
-meas tran n3_xc find v(topp) at=1180n
-let step_n3 = -((n3_oc - n3_ob) - (n3_ob - n3_oa) * 5.55)
-let cross_n3 = -((n3_xc - n3_xb) - (n3_xb - n3_xa) * 5.55)
-meas tran n2_oa find v(topn) at=1177n
-meas tran n2_ob find v(topn) at=1187n
-meas tran n2_oc find v(topn) at=1242.5n
-meas tran n2_xa find v(topp) at=1177n
-meas tran n2_xb find v(topp) at=1187n
-meas tran n2_xc find v(topp) at=1242.5n
-let step_n2 = ((n2_oc - n2_ob) - (n2_ob - n2_oa) * 5.55)
-let cross_n2 = ((n2_xc - n2_xb) - (n2_xb - n2_xa) * 5.55)
-meas tran n1_oa find v(topn) at=1239.5n
-meas tran n1_ob find v(topn) at=1249.5n
-meas tran n1_oc find v(topn) at=1305n
-meas tran n1_xa find v(topp) at=1239.5n
-meas tran n1_xb find v(topp) at=1249.5n
-meas tran n1_xc find v(topp) at=1305n
-let step_n1 = -((n1_oc - n1_ob) - (n1_ob - n1_oa) * 5.55)
-let cross_n1 = -((n1_xc - n1_xb) - (n1_xb - n1_xa) * 5.55)
-meas tran n0_oa find v(topn) at=1302n
-meas tran n0_ob find v(topn) at=1312n
-meas tran n0_oc find v(topn) at=1367.5n
-meas tran n0_xa find v(topp) at=1302n
-meas tran n0_xb find v(topp) at=1312n
-meas tran n0_xc find v(topp) at=1367.5n
-let step_n0 = ((n0_oc - n0_ob) - (n0_ob - n0_oa) * 5.55)
-let cross_n0 = ((n0_xc - n0_xb) - (n0_xb - n0_xa) * 5.55)
+* less the drift of the 10 ns before the edge carried over the same time, and
+* signed by its plate's direction (bits 6, 4, 2 and 0 rise). The moves are P
+* bits 6 to 0, then N bits 6 to 0. The unit step of a side is the least squares
+* fit of its seven steps to 1, 2, ... 64 units, so the gain error stays with
+* gain_error_pct and each bit's error from binary is what remains.
+let steps = vector(14)
+let crosses = vector(14)
+let move = 0
+while move < 14
+  let bit = 6 - move + 7*(move gt 6)
+  let direction = 1 - 2*(bit - 2*floor(bit/2))
+  let t_edge = 437.5n*(move eq 0) + (562.5n + (move - 1)*62.5n)*(move gt 0)
+  let t_a = t_edge - 10.5n
+  let t_b = t_edge - 0.5n
+  let t_c = t_edge + 55n
+  if move < 7
+    meas tran own_a find v(topp) at=$&t_a
+    meas tran own_b find v(topp) at=$&t_b
+    meas tran own_c find v(topp) at=$&t_c
+    meas tran other_a find v(topn) at=$&t_a
+    meas tran other_b find v(topn) at=$&t_b
+    meas tran other_c find v(topn) at=$&t_c
+  else
+    meas tran own_a find v(topn) at=$&t_a
+    meas tran own_b find v(topn) at=$&t_b
+    meas tran own_c find v(topn) at=$&t_c
+    meas tran other_a find v(topp) at=$&t_a
+    meas tran other_b find v(topp) at=$&t_b
+    meas tran other_c find v(topp) at=$&t_c
+  end
+  let steps[move] = direction*((own_c - own_b) - (own_b - own_a)*5.55)
+  let crosses[move] = direction*((other_c - other_b) - (other_b - other_a)*5.55)
+  let move = move + 1
+end
 
-let unit_p = (64 * step_p6 + 32 * step_p5 + 16 * step_p4 + 8 * step_p3 + 4 * step_p2 + 2 * step_p1 + 1 * step_p0) / 5461
-let unit_n = (64 * step_n6 + 32 * step_n5 + 16 * step_n4 + 8 * step_n3 + 4 * step_n2 + 2 * step_n1 + 1 * step_n0) / 5461
+let unit_p = 0
+let unit_n = 0
+let move = 0
+while move < 7
+  let weight = 2^(6 - move)
+  let unit_p = unit_p + weight*steps[move]/5461
+  let unit_n = unit_n + weight*steps[move + 7]/5461
+  let move = move + 1
+end
 
+* A bottom plate that moves shifts the other side's top plate by its coupling
+* over that plate's whole capacitance; in units, that is the shift over the
+* other side's unit step.
 let step_error_lsb8 = 0
-let step_p6_lsb8 = step_p6 / lsb8
-let error_p6_lsb8 = (step_p6 - 64 * unit_p) / lsb8
-echo step_p6_lsb8 = $&step_p6_lsb8
-echo error_p6_lsb8 = $&error_p6_lsb8
-if abs(error_p6_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p6_lsb8)
-end
-let step_p5_lsb8 = step_p5 / lsb8
-let error_p5_lsb8 = (step_p5 - 32 * unit_p) / lsb8
-echo step_p5_lsb8 = $&step_p5_lsb8
-echo error_p5_lsb8 = $&error_p5_lsb8
-if abs(error_p5_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p5_lsb8)
-end
-let step_p4_lsb8 = step_p4 / lsb8
-let error_p4_lsb8 = (step_p4 - 16 * unit_p) / lsb8
-echo step_p4_lsb8 = $&step_p4_lsb8
-echo error_p4_lsb8 = $&error_p4_lsb8
-if abs(error_p4_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p4_lsb8)
-end
-let step_p3_lsb8 = step_p3 / lsb8
-let error_p3_lsb8 = (step_p3 - 8 * unit_p) / lsb8
-echo step_p3_lsb8 = $&step_p3_lsb8
-echo error_p3_lsb8 = $&error_p3_lsb8
-if abs(error_p3_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p3_lsb8)
-end
-let step_p2_lsb8 = step_p2 / lsb8
-let error_p2_lsb8 = (step_p2 - 4 * unit_p) / lsb8
-echo step_p2_lsb8 = $&step_p2_lsb8
-echo error_p2_lsb8 = $&error_p2_lsb8
-if abs(error_p2_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p2_lsb8)
-end
-let step_p1_lsb8 = step_p1 / lsb8
-let error_p1_lsb8 = (step_p1 - 2 * unit_p) / lsb8
-echo step_p1_lsb8 = $&step_p1_lsb8
-echo error_p1_lsb8 = $&error_p1_lsb8
-if abs(error_p1_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p1_lsb8)
-end
-let step_p0_lsb8 = step_p0 / lsb8
-let error_p0_lsb8 = (step_p0 - 1 * unit_p) / lsb8
-echo step_p0_lsb8 = $&step_p0_lsb8
-echo error_p0_lsb8 = $&error_p0_lsb8
-if abs(error_p0_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_p0_lsb8)
-end
-let step_n6_lsb8 = step_n6 / lsb8
-let error_n6_lsb8 = (step_n6 - 64 * unit_n) / lsb8
-echo step_n6_lsb8 = $&step_n6_lsb8
-echo error_n6_lsb8 = $&error_n6_lsb8
-if abs(error_n6_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n6_lsb8)
-end
-let step_n5_lsb8 = step_n5 / lsb8
-let error_n5_lsb8 = (step_n5 - 32 * unit_n) / lsb8
-echo step_n5_lsb8 = $&step_n5_lsb8
-echo error_n5_lsb8 = $&error_n5_lsb8
-if abs(error_n5_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n5_lsb8)
-end
-let step_n4_lsb8 = step_n4 / lsb8
-let error_n4_lsb8 = (step_n4 - 16 * unit_n) / lsb8
-echo step_n4_lsb8 = $&step_n4_lsb8
-echo error_n4_lsb8 = $&error_n4_lsb8
-if abs(error_n4_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n4_lsb8)
-end
-let step_n3_lsb8 = step_n3 / lsb8
-let error_n3_lsb8 = (step_n3 - 8 * unit_n) / lsb8
-echo step_n3_lsb8 = $&step_n3_lsb8
-echo error_n3_lsb8 = $&error_n3_lsb8
-if abs(error_n3_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n3_lsb8)
-end
-let step_n2_lsb8 = step_n2 / lsb8
-let error_n2_lsb8 = (step_n2 - 4 * unit_n) / lsb8
-echo step_n2_lsb8 = $&step_n2_lsb8
-echo error_n2_lsb8 = $&error_n2_lsb8
-if abs(error_n2_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n2_lsb8)
-end
-let step_n1_lsb8 = step_n1 / lsb8
-let error_n1_lsb8 = (step_n1 - 2 * unit_n) / lsb8
-echo step_n1_lsb8 = $&step_n1_lsb8
-echo error_n1_lsb8 = $&error_n1_lsb8
-if abs(error_n1_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n1_lsb8)
-end
-let step_n0_lsb8 = step_n0 / lsb8
-let error_n0_lsb8 = (step_n0 - 1 * unit_n) / lsb8
-echo step_n0_lsb8 = $&step_n0_lsb8
-echo error_n0_lsb8 = $&error_n0_lsb8
-if abs(error_n0_lsb8) > step_error_lsb8
-  let step_error_lsb8 = abs(error_n0_lsb8)
+let coupling_cu = 0
+let move = 0
+while move < 14
+  let bit = 6 - move + 7*(move gt 6)
+  if move < 7
+    set side = p
+    let unit = unit_p
+    let other_unit = unit_n
+  else
+    set side = n
+    let unit = unit_n
+    let other_unit = unit_p
+  end
+  let step_lsb8 = steps[move]/lsb8
+  let error_lsb8 = (steps[move] - 2^bit*unit)/lsb8
+  echo step_lsb8_$side$&bit = $&step_lsb8
+  echo error_lsb8_$side$&bit = $&error_lsb8
+  let step_error_lsb8 = max(step_error_lsb8, abs(error_lsb8))
+  let coupling_cu = max(coupling_cu, abs(crosses[move])/other_unit)
+  let move = move + 1
 end
 echo step_error_lsb8 = $&step_error_lsb8
+echo coupling_cu = $&coupling_cu
 
 * Each top plate's total in units: the plate's whole capacitance over the
 * fitted unit's, which is 128 when Cp equals one unit
@@ -363,69 +215,6 @@ let total_p_cu = v(vref_src)[0] / unit_p
 let total_n_cu = v(vref_src)[0] / unit_n
 echo total_p_cu = $&total_p_cu
 echo total_n_cu = $&total_n_cu
-
-* ---- coupling ----------------------------------------------------------------
-* A bottom plate that moves shifts the other side's top plate by its coupling
-* over that plate's whole capacitance; in units, that is the shift over the
-* other side's unit step.
-let coupling_cu = 0
-let coupling_p6_cu = abs(cross_p6) / unit_n
-if coupling_p6_cu > coupling_cu
-  let coupling_cu = coupling_p6_cu
-end
-let coupling_p5_cu = abs(cross_p5) / unit_n
-if coupling_p5_cu > coupling_cu
-  let coupling_cu = coupling_p5_cu
-end
-let coupling_p4_cu = abs(cross_p4) / unit_n
-if coupling_p4_cu > coupling_cu
-  let coupling_cu = coupling_p4_cu
-end
-let coupling_p3_cu = abs(cross_p3) / unit_n
-if coupling_p3_cu > coupling_cu
-  let coupling_cu = coupling_p3_cu
-end
-let coupling_p2_cu = abs(cross_p2) / unit_n
-if coupling_p2_cu > coupling_cu
-  let coupling_cu = coupling_p2_cu
-end
-let coupling_p1_cu = abs(cross_p1) / unit_n
-if coupling_p1_cu > coupling_cu
-  let coupling_cu = coupling_p1_cu
-end
-let coupling_p0_cu = abs(cross_p0) / unit_n
-if coupling_p0_cu > coupling_cu
-  let coupling_cu = coupling_p0_cu
-end
-let coupling_n6_cu = abs(cross_n6) / unit_p
-if coupling_n6_cu > coupling_cu
-  let coupling_cu = coupling_n6_cu
-end
-let coupling_n5_cu = abs(cross_n5) / unit_p
-if coupling_n5_cu > coupling_cu
-  let coupling_cu = coupling_n5_cu
-end
-let coupling_n4_cu = abs(cross_n4) / unit_p
-if coupling_n4_cu > coupling_cu
-  let coupling_cu = coupling_n4_cu
-end
-let coupling_n3_cu = abs(cross_n3) / unit_p
-if coupling_n3_cu > coupling_cu
-  let coupling_cu = coupling_n3_cu
-end
-let coupling_n2_cu = abs(cross_n2) / unit_p
-if coupling_n2_cu > coupling_cu
-  let coupling_cu = coupling_n2_cu
-end
-let coupling_n1_cu = abs(cross_n1) / unit_p
-if coupling_n1_cu > coupling_cu
-  let coupling_cu = coupling_n1_cu
-end
-let coupling_n0_cu = abs(cross_n0) / unit_p
-if coupling_n0_cu > coupling_cu
-  let coupling_cu = coupling_n0_cu
-end
-echo coupling_cu = $&coupling_cu
 
 * ---- bit 6 settling ----------------------------------------------------------
 * The last time the top plate is outside 0.1 LSB8 of its final value, counted

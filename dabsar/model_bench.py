@@ -38,7 +38,7 @@ CONVERSION_TRIM = (0, 1, 1)
 
 THRESHOLD_FIGURES  = [f"threshold_mv_{decision}" for decision in range(1, 9)]
 COMPARATOR_FIGURES = ("memory_mv", "t_decide_ns", "tau_ns")
-STEP_FIGURES       = {side: [f"step_{side}{bit}_lsb8" for bit in range(analysis.SEARCH_BITS)] for side in "pn"}
+STEP_FIGURES       = {side: [f"step_lsb8_{side}{bit}" for bit in range(analysis.SEARCH_BITS)] for side in "pn"}
 
 
 # ---- decks at the corner ---------------------------------------------------------
