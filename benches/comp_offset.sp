@@ -53,13 +53,12 @@ save q qb
 * so each ends in the same step; the wide search runs only when one ends at
 * that window's edge.
 compose common values 0.651 0.5 0.725 0.6125 0.66875 0.640625 0.6546875 0.64765625 0.651 0.651
-compose stepped values 0 0 0 0 0 0 0 0 0.1 -0.1
 let grid = 0.16/2^12
 let clipped = 0
 let point = 0
 while point < points
   let cm = common[point]
-  let supply_step = stepped[point]
+  let supply_step = 0.1*(point eq 8) - 0.1*(point eq 9)
   alterparam vcm = $&cm
   alterparam dvdd = $&supply_step
   if point = 0

@@ -422,6 +422,13 @@ on come from the comparator study of section 3.
        94 s). The tracking deck was removed; model_comparator keeps memory and
        decision time at 20 ps, and each sample's own supply sensitivity comes
        from the same search.
+   * - The model bench's first run with each sample's own supply sensitivity
+       read 0.000 mV/V on all five samples at tt.
+     - comp_offset.sp took the supply step of each point from a vector built
+       with ngspice's compose ... values; for a list that starts with eight
+       zeros, compose kept nine entries, all zero.
+     - The step is computed from the point's number. Sample 3 at setting 2
+       then read -3.52 mV/V (the tracking deck at 20 ps gave -3.32).
 
 2. Supply step with mismatch
 ============================
