@@ -101,6 +101,9 @@ LAYOUTS      := $(DRAWN:%=build/layout/%.gds)
 
 layouts: $(LAYOUTS)
 
+# the layout plots must not remove the GDS they are drawn from
+.SECONDARY: $(LAYOUTS)
+
 core: netlist layouts
 	for cell in $(DRAWN); do \
 	  signoff run signoff/$$cell.toml --only drc,lvs,pex -j 1 || exit 1; \
@@ -113,7 +116,7 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/$*.log"; exit 1; }
 
-doc/sar_comp_layout.png: build/layout/sar_comp.gds scripts/plot_layout.py
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
 
 # ---- model -------------------------------------------------------------------
@@ -136,7 +139,7 @@ sr-demo: netlist cosim layouts
 	$(PYTHON) -m dabsar.dither report $(SR_RUNS) --command "$(SR_COMMAND)"
 
 # Reads the last sign-off in build/signoff; make model draws doc/sndr_vs_noise.png.
-datasheet: doc/sar_comp_layout.png
+datasheet: doc/sar_comp_layout.png doc/sar_cdac_layout.png
 	$(PYTHON) scripts/datasheet.py
 
 # ---- sign-off and tests --------------------------------------------------------

@@ -23,6 +23,10 @@ from dabsar.measure import LSB10, MeasureError, read_figures, read_trim, finite_
 SCRIPT       = "scripts/datasheet.py"
 CONVERTER    = "dabsar"
 COMPARATOR   = "sar_comp"
+LEAVES       = ("sar_comp", "sar_cdac", "sar_tgsw", "sar_drv")
+LEAF_TITLES  = {"sar_comp": "Drawn comparator", "sar_cdac": "Drawn capacitor array",
+                "sar_tgsw": "Drawn sampling switch", "sar_drv": "Drawn bottom-plate drivers"}
+BITS         = 7
 BAND_ROW     = "noise_trimmed"
 TEMPERATURES = (-20.0, 25.0, 85.0)
 RANGE        = (-20.0, 85.0)
@@ -32,8 +36,8 @@ COUNTS       = 5
 
 # sources of the benches that are no plain deck
 OWN_SOURCES = {
-    "model":       "model, parameters from the extracted comparator and the schematic converter",
-    "model_match": "model against the schematic converter with the extracted comparator",
+    "model":       "model, parameters from the extracted leaves",
+    "model_match": "model against the converter on extracted leaves",
     "logic":       "RTL with the model, Icarus",
     "logic_reset": "RTL, Icarus",
     "flow":        "placed and routed netlist, OpenROAD",
@@ -183,8 +187,11 @@ def source_text(row, config, kind):
         return OWN_SOURCES[bench]
     if kind == "analog":
         return "extracted"
-    drawn = any(cell.get("name") == COMPARATOR and cell.get("layout") for cell in config["cell"])
-    if not drawn:
+    drawn = {cell.get("name") for cell in config["cell"] if cell.get("layout")}
+    leaves = config.get("library", {}).get("cells")
+    if leaves and drawn >= set(leaves):
+        return "extracted leaves"
+    if COMPARATOR not in drawn:
         return "schematic"
     return "extracted comparator" if row.get("cell") == COMPARATOR else "schematic, comparator extracted"
 
@@ -202,6 +209,23 @@ def result_rows(config, values, items, kind):
                      "cells": [corner_cell(by_corner[name]) for name in corners],
                      "source": source_text(row, config, kind), "status": status_text(items.get(row["name"]), row, entries)})
     return corners, rows
+
+
+# ==============================================================================
+# Bit steps
+# ==============================================================================
+
+def cdac_steps(text):
+    """Each bit's step and its error from binary on each side, LSB8, and the coupling
+    in Cu, from a cdac bench log."""
+    figures = read_figures(text)
+    try:
+        steps = {side: [(finite_figure(figures, f"step_lsb8_{side}{bit}"),
+                         finite_figure(figures, f"error_lsb8_{side}{bit}")) for bit in range(BITS)]
+                 for side in "pn"}
+        return steps, finite_figure(figures, "coupling_cu")
+    except MeasureError as error:
+        raise DatasheetError(f"cdac: {error}") from None
 
 
 # ==============================================================================
@@ -470,8 +494,14 @@ holds decisions 1 to 7.
 The comparator is a cascoded NMOS StrongARM with an SR latch. Its noise comes from a PMOS
 channel in front of each pair gate, so every decision sees close to kT/C of the gate node,
 drawn afresh each period. A three-bit trim (NTRIM) enables up to three further pair branches,
-each with its own input RC, and holds the noise near 0.37 LSB8 at the operating conditions.
+each with its own input RC, and holds the noise near 0.39 LSB8 at the operating conditions.
 The control logic is SystemVerilog, synthesised onto the kit's standard cells.
+
+Every analog leaf is drawn in Magic: the comparator, the two arrays (each bit's units
+common-centroid, the N array the mirror image of the P array, a ring of dummy units and
+grounded shields between the top plates and every moving line), the sampling switches and
+the bottom-plate drivers. Every converter figure below rests on their extracted netlists,
+with wiring capacitance; the kit's cells are simulated from their transistor netlists.
 """
 
 PORTS = [
@@ -534,6 +564,24 @@ def document(context):
                  *row["cells"], row["source"], row["status"]) for row in block["rows"]]
         parts.append(list_table(header, rows, (30, 12, *[10] * len(corners), 14, 8)))
 
+    steps = context["steps"]
+    parts.append(heading(f"4.{len(context['results']) + 1} Bit steps", "-"))
+    parts.append("Each bit's step on each top plate is measured by the cdac bench on the extracted leaves at "
+                 f"every corner, from {context['steps_run']}. The error is taken from the binary weight of the "
+                 "unit step that fits all seven steps of that side, so the gain error stays with cdac_gain. "
+                 "The table gives the steps at tt and the errors at each corner, in LSB8.\n")
+    rows = []
+    for bit in reversed(range(BITS)):
+        row = [str(bit), f"{steps['tt'][0]['p'][bit][0]:.3f}" if "tt" in steps else "",
+               f"{steps['tt'][0]['n'][bit][0]:.3f}" if "tt" in steps else ""]
+        for side in "pn":
+            row.append(" / ".join(f"{steps[corner][0][side][bit][1]:+.4f}" for corner in corners))
+        rows.append(row)
+    parts.append(list_table(("Bit", "Step P, tt", "Step N, tt", f"Error P, {' / '.join(corners)}",
+                             f"Error N, {' / '.join(corners)}"), rows, (8, 14, 14, 32, 32)))
+    parts.append("The largest shift of a top plate from a moving bottom plate of the other side was "
+                 + ", ".join(f"{steps[corner][1]:.5f} Cu at {corner}" for corner in corners) + ".\n")
+
     trim = context["trim"]
     low, high = trim["band"]
     parts += [
@@ -542,7 +590,7 @@ def document(context):
         "power-up with a busy input (any signal that spans more than 8 LSB8). The residue at the last "
         "threshold is then uniform, so the fraction of conversions whose four decisions disagree "
         "(n = 1, 2 or 3) depends on the noise alone, and the setting whose fraction lies nearest that of "
-        "0.37 LSB8 is kept. The sign-off applies the same rule to the .noise estimate of every setting, "
+        f"{analysis.DESIGN_NOISE_LSB8:g} LSB8 is kept. The sign-off applies the same rule to the .noise estimate of every setting, "
         f"which the table gives for each corner from {trim['run']}.\n",
         list_table(("Corner", *[str(k) for k in range(len(trim["rows"][0][1]))], "Chosen"),
                    [(corner, *[f"{value:.3f}" for value in noise], str(chosen))
@@ -571,24 +619,29 @@ def document(context):
 
 def build(signoff, out, configs, work):
     signoff, out = Path(signoff), Path(out)
-    converter_config, comparator_config = configs
+    converter_config, leaf_configs = configs
     converter_rows = load_config(converter_config)
-    comparator_rows = load_config(comparator_config)
+    leaves = [(config, Path(config).stem, load_config(config)) for config in leaf_configs]
+    if COMPARATOR not in [name for _, name, _ in leaves]:
+        raise DatasheetError(f"no leaf configuration is {COMPARATOR}'s")
 
     # every input first, so that a missing one stops the run before anything is written
     values = read_values(signoff / CONVERTER / "spec" / "values.csv")
     verdict, finished, items = read_report(signoff / CONVERTER / "report.json")
-    comp_values = read_values(signoff / COMPARATOR / "spec" / "values.csv")
-    comp_verdict, comp_finished, comp_items = read_report(signoff / COMPARATOR / "report.json")
+    leaf_runs = {name: (read_values(signoff / name / "spec" / "values.csv"), read_report(signoff / name / "report.json"))
+                 for _, name, _ in leaves}
+    comp_verdict, comp_finished, _ = leaf_runs[COMPARATOR][1]
     corners = [corner["name"] for corner in converter_rows["corner"]]
+    steps = {corner: cdac_steps(read_log(signoff / CONVERTER / "spec" / "cdac" / corner / "run.log"))
+             for corner in corners}
     noise_logs = {corner: read_log(signoff / COMPARATOR / "spec" / "comp_noise" / corner / "run.log")
                   for corner in corners}
     repeat_log_path = signoff / CONVERTER / "spec" / "comp_repeat" / "tt" / "command.log"
     histograms = repeat_histograms(read_log(repeat_log_path, " (signoff run runs comp_repeat only for a row that uses it)"))
     worst_corner, params_files = worst_model_run(signoff, values)
-    for picture in ("sndr_vs_noise.png", "sar_comp_layout.png"):
+    for picture in ("sndr_vs_noise.png", "sar_comp_layout.png", "sar_cdac_layout.png"):
         if not (out / picture).is_file():
-            raise DatasheetError(f"{out / picture} is missing (make model and make doc/sar_comp_layout.png make them)")
+            raise DatasheetError(f"{out / picture} is missing (make model and make datasheet make it)")
 
     band_row = next((row for row in converter_rows["spec"] if row["name"] == BAND_ROW), None)
     if band_row is None or "min" not in band_row or "max" not in band_row:
@@ -597,10 +650,9 @@ def build(signoff, out, configs, work):
 
     # results
     results = []
-    for config, rows, kind, run_values, run_items, run_verdict, run_finished, title in (
-            (converter_config, converter_rows, "models", values, items, verdict, finished, "Converter"),
-            (comparator_config, comparator_rows, "analog", comp_values, comp_items, comp_verdict, comp_finished,
-             "Drawn comparator")):
+    blocks = [(converter_config, converter_rows, "models", values, (verdict, finished, items), "Converter")]
+    blocks += [(config, rows, "analog", *leaf_runs[name], LEAF_TITLES.get(name, name)) for config, name, rows in leaves]
+    for config, rows, kind, run_values, (run_verdict, run_finished, run_items), title in blocks:
         run_corners, table = result_rows(rows, run_values, run_items, kind)
         if run_corners != corners:
             raise DatasheetError(f"{config} has the corners {run_corners}, not {corners}")
@@ -621,7 +673,8 @@ def build(signoff, out, configs, work):
                                  inside, f"{hold:.0f} K from {temperature_of[corner]:g} C"))
     trim = {"band": band, "rows": [(corner, table[corner][0], table[corner][1]) for corner in corners],
             "temperature_rows": temperature_rows, "interval": retrim_interval(holds),
-            "run": run_name(comparator_config, comp_verdict, comp_finished)}
+            "run": run_name(leaves[[name for _, name, _ in leaves].index(COMPARATOR)][0], comp_verdict,
+                            comp_finished)}
 
     # plots
     work = Path(work)
@@ -642,8 +695,11 @@ def build(signoff, out, configs, work):
         ("datasheet_trim.png", f"Comparator noise of every trim setting at each corner, the chosen setting "
                                f"boxed (comp_noise on the extracted comparator, generated by {SCRIPT})."),
         ("sar_comp_layout.png", "Layout of sar_comp (generated by scripts/plot_layout.py)."),
+        ("sar_cdac_layout.png", "Layout of sar_cdac, the P array left of the comparator's axis and the N "
+                                "array right of it (generated by scripts/plot_layout.py)."),
     ]
-    context = {"corners": corners, "results": results, "trim": trim, "figures": figures, "histograms": histograms}
+    context = {"corners": corners, "results": results, "trim": trim, "figures": figures, "histograms": histograms,
+               "steps": steps, "steps_run": run_name(converter_config, verdict, finished)}
     (out / "datasheet.rst").write_text(document(context))
     return out / "datasheet.rst"
 
@@ -653,11 +709,13 @@ def main(argv=None):
     parser.add_argument("--signoff-dir", default="build/signoff", help="folder of the sign-off runs")
     parser.add_argument("--out", default="doc", help="folder for datasheet.rst and its plots")
     parser.add_argument("--config", default="signoff/dabsar.toml")
-    parser.add_argument("--comparator-config", default="signoff/sar_comp.toml")
+    parser.add_argument("--leaf-config", action="append",
+                        help="a drawn leaf's configuration (default: every leaf's)")
     parser.add_argument("--work", default="build/datasheet", help="folder for the model runs")
     args = parser.parse_args(argv)
     try:
-        written = build(args.signoff_dir, args.out, (args.config, args.comparator_config), args.work)
+        leaf_configs = args.leaf_config or [f"signoff/{name}.toml" for name in LEAVES]
+        written = build(args.signoff_dir, args.out, (args.config, leaf_configs), args.work)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -142,6 +142,9 @@ def test_source_of_each_kind_of_row():
         "schematic"
     assert datasheet.source_text({"figure": "model.enob"}, drawn, "models").startswith("model")
     assert datasheet.source_text({"figure": "comp_noise.noise_lsb8"}, drawn, "analog") == "extracted"
+    every = {"library": {"cells": ["sar_comp", "sar_cdac"]},
+             "cell": [{"name": "sar_comp", "layout": "a.gds"}, {"name": "sar_cdac", "layout": "b.gds"}]}
+    assert datasheet.source_text({"figure": "conversion.code_error_max_lsb"}, every, "models") == "extracted leaves"
 
 
 def test_markup_in_a_row_is_escaped():
