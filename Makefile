@@ -96,7 +96,7 @@ crossings: netlist cosim layouts
 # kind analog. Magic exits 0 when a script stops on an error, so the GDS is
 # removed first and must exist again afterwards.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN        := $(patsubst layout/%.tcl,%,$(wildcard layout/sar_*.tcl))
+DRAWN        := $(CELLS)
 LAYOUTS      := $(DRAWN:%=build/layout/%.gds)
 
 layouts: $(LAYOUTS)

@@ -141,7 +141,7 @@ simulations side by side (design notes, section 1).
 |---|---|
 | `make typical` | conversion at tt, with the table of codes |
 | `make test` | build, sign-off, logic testbench, layout rule script, pytest |
-| `make core` | comparator layout in Magic, DRC, LVS with netgen and the extracted netlist |
+| `make core` | every leaf's layout in Magic (comparator, array, switch, drivers), DRC, LVS with netgen and the extracted netlists |
 | `make corners` | conversion, CDAC, drift and comparator benches at every corner |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges |
 | `make clock-threshold` | the conversion with the clock bridge at 0.3 and 0.7 of VDD, codes compared |
