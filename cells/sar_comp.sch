@@ -158,26 +158,29 @@ N -320 -720 280 -720 {lab=outa}
 N 320 -680 -280 -680 {lab=outb}
 N 120 -150 120 -130 {lab=s2}
 N 0 -130 0 -110 {lab=s2}
-N 120 -180 120 -210 {lab=VDD}
-N 120 -210 120 -230 {lab=VDD}
+N 120 -180 150 -180 {lab=VDD}
+N 120 -210 120 -230 {lab=hold}
 N 0 -80 100 -80 {lab=VSS}
 N 0 -50 0 -30 {lab=tail}
 N 0 -30 -180 -30 {lab=tail}
 N 120 90 120 110 {lab=s1}
 N 0 110 0 130 {lab=s1}
-N 120 60 120 30 {lab=VDD}
-N 120 30 120 10 {lab=VDD}
+N 120 60 150 60 {lab=VDD}
+N 120 30 120 10 {lab=hold}
 N 0 160 100 160 {lab=VSS}
 N 0 190 0 210 {lab=tail}
 N 0 210 -180 210 {lab=tail}
 N 120 330 120 350 {lab=s0}
 N 0 350 0 370 {lab=s0}
-N 120 300 120 270 {lab=VDD}
-N 120 270 120 250 {lab=VDD}
+N 120 300 150 300 {lab=VDD}
+N 120 270 120 250 {lab=hold}
 N 0 400 100 400 {lab=VSS}
 N 0 430 0 450 {lab=tail}
 N 0 450 -180 450 {lab=tail}
 N 0 590 0 610 {lab=tail}
+N 120 -390 120 -410 {lab=VDD}
+N 120 -330 120 -310 {lab=hold}
+N 120 -360 150 -360 {lab=VDD}
 N 0 640 0 670 {lab=VSS}
 N 0 670 0 690 {lab=VSS}
 N -180 -30 -180 210 {lab=tail}
@@ -325,8 +328,11 @@ at 1 mV, setting 0, 0.50 V, ss_cold, over the 15 ns budget.
 The gate area sets the noise at setting 0 (0.385 LSB8 at ss_cold).} 1000 495 0 0 0.2 0.2 {}
 T {branch enable and pull-up
 ME0 to ME2 are wide so their drop does not degenerate the branch.
-MU0 to MU2 hold a disabled branch source at VDD. With the source
-left floating, its leakage moved the threshold with supply.} -220 760 0 0 0.2 0.2 {}
+MU0 to MU2 charge a disabled branch source to VDD through MH,
+which conducts during reset only. A source held at VDD through the
+decision fed the branch backwards into ya and yb once they fell
+(12.6 uW at setting 0), and a source left floating for good moved
+the threshold with supply through its leakage.} -220 760 0 0 0.2 0.2 {}
 T {cascodes, gates on VDD
 They keep the X-node swing off the pair gates (Miller load,
 kickback). Wide so the pair stays saturated at 0.98 V, ss_cold.} -280 -400 0 0 0.2 0.2 {}
@@ -385,7 +391,8 @@ C {devices/lab_wire.sym} 600 280 0 1 {name=l17 sig_type=std_logic lab=g0b}
 C {devices/lab_pin.sym} 400 280 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MU0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l19 sig_type=std_logic lab=NTRIM0}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l20 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 150 300 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 400 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 400 0 0 {name=ME0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l22 sig_type=std_logic lab=NTRIM0}
@@ -402,7 +409,8 @@ C {devices/lab_wire.sym} 600 40 0 1 {name=l28 sig_type=std_logic lab=g1b}
 C {devices/lab_pin.sym} 400 40 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=MU1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l30 sig_type=std_logic lab=NTRIM1}
-C {devices/lab_pin.sym} 120 10 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 10 0 1 {name=l31 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 150 60 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 160 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=ME1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -40 160 0 0 {name=l33 sig_type=std_logic lab=NTRIM1}
@@ -419,7 +427,8 @@ C {devices/lab_wire.sym} 600 -200 0 1 {name=l39 sig_type=std_logic lab=g2b}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -180 0 0 {name=MU2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 80 -180 0 0 {name=l41 sig_type=std_logic lab=NTRIM2}
-C {devices/lab_pin.sym} 120 -230 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l42 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 150 -180 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -80 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -80 0 0 {name=ME2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} -40 -80 0 0 {name=l44 sig_type=std_logic lab=NTRIM2}
@@ -500,3 +509,8 @@ C {devices/lab_pin.sym} 1460 -300 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1360 -240 0 1 {name=l92 sig_type=std_logic lab=qbs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -180 0 1 {name=MS8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 1360 -130 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -360 0 0 {name=MH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {devices/lab_pin.sym} 80 -360 0 0 {name=l94 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 120 -410 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -310 0 1 {name=l96 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 150 -360 0 1 {name=l97 sig_type=std_logic lab=VDD}

@@ -423,10 +423,9 @@ drop XB 3 $s1_y
 # The cross-coupled pair shares the centre contact. M5 is contacted above
 # with the resets, which take clkb there, and M6 below.
 chain LATCHP p -2.50 $pmos_y 1 $pmos_h 0.41 {xa {MR1 0.13 0.15 0.43} VDD {MR3 0.13 0.15} outa {M5 0.2 0.3} VDD {M6 0.2 0.3 {} {} 1} outb {MR4 0.13 0.15} VDD {MR2 0.13 0.15 0.43} xb} 1
-chain XAP p -12.40 $pmos_y -1 $pmos_h 0.41 {s0 {MU0 0.13 0.15} VDD {MU2 0.13 0.15} s2}
-chain CP p 10.76 $pmos_y -1 $pmos_h 0.41 {clkb {MCP 0.13 1.0} VDD}
-chain U1 p 12.40 $pmos_y -1 $pmos_h 0.41 {VDD {MU1 0.13 0.15} s1}
-foreach {name k} {LATCHP 1 LATCHP 5 XAP 1 CP 1 U1 0} {
+chain XAP p -12.40 $pmos_y -1 $pmos_h 0.41 {s0 {MU0 0.13 0.15} hold {MU2 0.13 0.15} s2}
+chain CP p 10.76 $pmos_y -1 $pmos_h 0.41 {clkb {MCP 0.13 1.0} VDD {MH 0.13 0.15} hold {MU1 0.13 0.15} s1}
+foreach {name k} {LATCHP 1 LATCHP 5 CP 1} {
     lassign $sd($name,$k) x bottom top
     vwire m1 $x $top [expr {$vdd_ring_top + 0.15}] 0.16
 }
@@ -444,11 +443,22 @@ gate_link ME2 MU2
 sd_link XB 0 CP 0
 gate_link MCN MCP
 gate_link ME1 MU1
-sd_link XB 3 U1 1
+sd_link XB 3 CP 3
 gate_column MT $track(clkb)
 lassign $sd(CP,0) x bottom top
 column $x [expr {($bottom + $top) / 2.0}] $track(clkb)
 via2 $x $track(clkb)
+
+# The pull-ups' shared source (hold) crosses the cell on Metal4 over the
+# PMOS row. MH sits under the MT gate column and takes clkb from it.
+gate_via MH
+foreach x [list [sdx XAP 1] [sdx CP 2]] {
+    strip_via $x $pmos_y
+    via23 $x $pmos_y
+    pad m2 $x $pmos_y 0.20 0.75
+}
+hwire m4 [sdx XAP 1] [sdx CP 2] $pmos_y 0.20
+net_label hold m4 0.0 $pmos_y
 
 # ---- one half ----------------------------------------------------------------
 
