@@ -332,7 +332,8 @@ MU0 to MU2 charge a disabled branch source to VDD through MH,
 which conducts during reset only. A source held at VDD through the
 decision fed the branch backwards into ya and yb once they fell
 (12.6 uW at setting 0), and a source left floating for good moved
-the threshold with supply through its leakage.} -220 760 0 0 0.2 0.2 {}
+the threshold with supply through its leakage. MH is minimal,
+since it recharges about 35 fF well inside the reset phase.} -220 760 0 0 0.2 0.2 {}
 T {cascodes, gates on VDD
 They keep the X-node swing off the pair gates (Miller load,
 kickback). Wide so the pair stays saturated at 0.98 V, ss_cold.} -280 -400 0 0 0.2 0.2 {}

@@ -385,7 +385,7 @@ set track(clkb)  [expr {$pmos_y + 0.70}]
 
 # The NAND latch outputs cross the cell above the PMOS row, over the n+ ring,
 # away from the latch. They keep 0.58 um apart, because a flip swings them in
-# opposite directions: at 0.21 um their 5.7 fF of coupling cost 16 fJ a flip.
+# opposite directions, and at 0.21 um their 5.7 fF of coupling cost 16 fJ a flip.
 set track(Q)     [expr {$vdd_ring_top + 0.22}]
 set track(QB)    [expr {$vdd_ring_top + 1.00}]
 
