@@ -135,6 +135,8 @@ on come from the comparator study of section 3.
      - A disabled branch's source floated, and its leakage balance, which
        follows the supply, decided how much the branch conducted.
      - A small PMOS (MU0 to MU2) holds a disabled branch's source at VDD.
+       Since the drawn core's step, it does so during reset only (the next
+       failure on the static path, below).
    * - One sample still moved 2.07 mV for 100 mV at 0.98 V, ss_cold.
      - With a 0.3 um cascode the pair's drain sat too close to the end of
        saturation at the lowest supply.
@@ -215,7 +217,9 @@ on come from the comparator study of section 3.
        at ff_hot for some settings.
      - The shunt option that the first cut's floating quiet-mode caps needed
        (rshunt) upset the transient's start from the held operating point.
-     - The option was removed; no node of the present cell floats.
+     - The option was removed. Since the static path was removed, a disabled
+       trim source and the node hold float during the decision only, from
+       VDD, and are recharged in every reset.
    * - The power bench stopped again with "timestep too small" on vdd, just
        after a clock edge, at 0.13 to 1.97 us depending on the run's options;
        a 0.1 ns step cap ran, but took 22.5 minutes.
@@ -429,6 +433,41 @@ on come from the comparator study of section 3.
        zeros, compose kept nine entries, all zero.
      - The step is computed from the point's number. Sample 3 at setting 2
        then read -3.52 mV/V (the tracking deck at 20 ps gave -3.32).
+   * - The comparator drew 0.80 to 0.83 pJ a decision at settings 0 to 3 at
+       tt (comp_energy on the extracted cell), 8.35 of the converter's 23.9 uW.
+     - A disabled trim branch's source was held at VDD through the decision.
+       Once ya and yb fell, its pair conducted from VDD through the enabled
+       pair and the tail to VSS until the next reset.
+     - MU0 to MU2 take their source from a node hold, which MH (PMOS
+       0.15/0.13 um, gate on clkb) ties to VDD during reset only. The
+       energy fell to 0.089 to 0.104 pJ (signoff sim at tt, extracted).
+       Adding MH changed the order of the extracted devices and so redrew
+       the five mismatch samples. Each path row was then met at every corner.
+   * - A flip of the SR latch cost about 33 fJ more than a repeated decision.
+     - Q and QB ran 0.21 um apart, with 5.7 fF between them.
+     - QB moved 0.58 um from Q (2.8 fF, about 25 fJ a flip).
+   * - The drawn array's top plate had 81.5 fF of wiring.
+     - A Metal5 shield lay under every TopMetal1 strap.
+     - The straps between units run over bare substrate, where no line
+       moves, and shields stay only where bottom-plate lines cross. The
+       wiring fell to about 48 fF.
+   * - The first common-centroid placement of the array gave a step error
+       of 0.023 LSB8 on the worst mismatch sample.
+     - Bit 4 took the centre columns and bits 2 and 3 the edges.
+     - A placement written by scripts/gen_sar_cdac.py gives each bit its
+       share of the field's second moments and of the edge sites (0.0165
+       LSB8 on the worst sample).
+   * - Above a unit side of 6.64 um the extracted top plate gained about
+       41 fF.
+     - The straps then lie more than 8 um apart, beyond Magic's fringe halo,
+       so the shielding of one strap by the next is no longer seen.
+     - The unit side stays below 6.64 um, with a warning in the script.
+   * - The drawn switch tracked about ten times worse than its schematic at
+       ss_cold (0.0166 against 0.0014 LSB8 with 4.85 um units).
+     - Its 2.5 um fingers are weaker than one wide device at mid-rail, slow
+       and cold (narrow-width effect); the schematic with ng=2 and ng=4
+       gives the extracted figure.
+     - See the next failure.
 
 2. Supply step with mismatch
 ============================
