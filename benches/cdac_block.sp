@@ -10,10 +10,11 @@ vvref   vref_src 0        {vref}
 
 * ---- top-plate loads ---------------------------------------------------------
 * What the converter hangs on each top plate: the off switch sar_tgsw
-* (11.6 fF, .ac at tt), the comparator's extracted input (7.5 fF, cdac bench
-* at tt) and its input n-wells (9 fF, left out of the kit's extraction).
-xloadp  topp 0  cparasitic C=28.1f
-xloadn  topn 0  cparasitic C=28.1f
+* (16.0 fF, .ac at tt on its extraction), the comparator's extracted input
+* (7.5 fF, cdac bench at tt) and its input n-wells (9 fF, left out of the
+* kit's extraction).
+xloadp  topp 0  cparasitic C=32.5f
+xloadn  topn 0  cparasitic C=32.5f
 
 * The top plates start at mid-rail through 1 GOhm, so the operating point is
 * defined while the 5 ns step sees no leak (tau near 5 ms).

@@ -35,24 +35,37 @@ xb0     a0       high_in  vdd 0  sg13g2_buf_1
 xdrv    a6 a5 a4 a3 a2 a1 a0 y6 y5 y4 y3 y2 y1 y0 vref 0  sar_drv
 
 * ---- one side of the array ---------------------------------------------------
-* Each output drives its bit's 2^k Cu (4.85 um cap_cmim) onto the floating top
-* plate, with the bottom-plate wire estimates of sar_cdac. The top plate
-* carries Cp (36.1 fF: wire, switch, comparator input and its n-well).
-xcu6    top      y6       cap_cmim w=4.85u l=4.85u m=64
-xcu5    top      y5       cap_cmim w=4.85u l=4.85u m=32
-xcu4    top      y4       cap_cmim w=4.85u l=4.85u m=16
-xcu3    top      y3       cap_cmim w=4.85u l=4.85u m=8
-xcu2    top      y2       cap_cmim w=4.85u l=4.85u m=4
-xcu1    top      y1       cap_cmim w=4.85u l=4.85u m=2
-xcu0    top      y0       cap_cmim w=4.85u l=4.85u m=1
-xcp     top      0        cparasitic c=36.1f
-xcb6    y6       0        cparasitic c=8.4f
-xcb5    y5       0        cparasitic c=5.2f
-xcb4    y4       0        cparasitic c=3.6f
-xcb3    y3       0        cparasitic c=2.8f
-xcb2    y2       0        cparasitic c=2.4f
-xcb1    y1       0        cparasitic c=2.2f
-xcb0    y0       0        cparasitic c=2.1f
+* Each output drives its bit's 2^k Cu of 6.6 um cap_cmim onto the floating top
+* plate. The wiring comes from the Magic extraction of layout/sar_cdac.tcl
+* (signoff extract signoff/sar_cdac.toml sar_cdac): the strap over each bit's
+* units to its bottom plate (xtb), and each bottom plate's line, shield and
+* neighbours taken to ground (xcb). The top plate carries the rest of Cp,
+* 88.2 fF: array wiring 55.7 fF, sar_tgsw off 16.0 fF (.ac at tt on its
+* extraction), comparator input 7.5 fF and its n-well 9 fF.
+xcu6    top      y6       cap_cmim w=6.6u l=6.6u m=64
+xcu5    top      y5       cap_cmim w=6.6u l=6.6u m=32
+xcu4    top      y4       cap_cmim w=6.6u l=6.6u m=16
+xcu3    top      y3       cap_cmim w=6.6u l=6.6u m=8
+xcu2    top      y2       cap_cmim w=6.6u l=6.6u m=4
+xcu1    top      y1       cap_cmim w=6.6u l=6.6u m=2
+xcu0    top      y0       cap_cmim w=6.6u l=6.6u m=1
+xcp     top      0        cparasitic c=88.2f
+
+xtb6    top      y6       cparasitic c=20.69f
+xtb5    top      y5       cparasitic c=10.33f
+xtb4    top      y4       cparasitic c=5.23f
+xtb3    top      y3       cparasitic c=2.88f
+xtb2    top      y2       cparasitic c=1.34f
+xtb1    top      y1       cparasitic c=0.69f
+xtb0    top      y0       cparasitic c=0.33f
+
+xcb6    y6       0        cparasitic c=588.7f
+xcb5    y5       0        cparasitic c=505.0f
+xcb4    y4       0        cparasitic c=328.5f
+xcb3    y3       0        cparasitic c=205.4f
+xcb2    y2       0        cparasitic c=86.1f
+xcb1    y1       0        cparasitic c=45.1f
+xcb0    y0       0        cparasitic c=11.3f
 
 * The top plate has no DC path, so the operating point is given a shunt of
 * 1 TOhm at every node (a 4.6 s time constant on the plate).

@@ -34,14 +34,16 @@ xswp    vinp     topp     s sb vdd 0  sar_tgsw
 xswn    vinn     topn     s sb vdd 0  sar_tgsw
 
 * ---- top plates --------------------------------------------------------------
-* The array's 128 Cu (4.85 um cap_cmim) with their bottom plates on VSS, plus
-* the wire (8 fF) and the comparator input (7.5 fF extracted, 9 fF of n-well)
-* of the CDAC's Cp budget. The switch brings its own capacitance, so the
-* plate is about 1 Cu heavier than in the converter.
-xarrayp topp     0        cap_cmim w=4.85u l=4.85u m=128
-xarrayn topn     0        cap_cmim w=4.85u l=4.85u m=128
-xwirep  topp     0        cparasitic c=8f
-xwiren  topn     0        cparasitic c=8f
+* One side of sar_cdac as drawn, 128 Cu of 6.6 um cap_cmim with the bottom
+* plates held, and the rest of the plate's load beside them. The wiring is the
+* Magic extraction of layout/sar_cdac.tcl (signoff extract signoff/sar_cdac.toml
+* sar_cdac), 55.7 fF to VSS and substrate plus 41.5 fF to the held bottom
+* plates. The comparator input (7.5 fF extracted) and its n-well (9 fF, in
+* sar_analog.spice) follow. The switch brings its own capacitance.
+xarrayp topp     0        cap_cmim w=6.6u l=6.6u m=128
+xarrayn topn     0        cap_cmim w=6.6u l=6.6u m=128
+xwirep  topp     0        cparasitic c=97.2f
+xwiren  topn     0        cparasitic c=97.2f
 xcompp  topp     0        cparasitic c=16.5f
 xcompn  topn     0        cparasitic c=16.5f
 

@@ -43,25 +43,27 @@ C {devices/opin.sym} -100 20 0 0 {name=p14 lab=Y0}
 C {devices/iopin.sym} -160 80 0 0 {name=p15 lab=VREF}
 C {devices/iopin.sym} -160 110 0 0 {name=p16 lab=VSS}
 T {bit 6
-32 Cu load, the MSB step} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+32 Cu load, the MSB step, doubled
+for 0.59 pF of extracted plate wiring} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MP6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=lps6 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=lpg6 sig_type=std_logic lab=A6}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=lpd6 sig_type=std_logic lab=Y6}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=lpb6 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MN6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 120 70 0 0 {name=lnd6 sig_type=std_logic lab=Y6}
 C {devices/lab_pin.sym} 80 100 0 0 {name=lng6 sig_type=std_logic lab=A6}
 C {devices/lab_pin.sym} 120 130 0 0 {name=lns6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=lnb6 sig_type=std_logic lab=VSS}
 T {bit 5
-24 Cu load} 360 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+24 Cu load, doubled
+for 0.50 pF of extracted plate wiring} 360 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=lps5 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=lpg5 sig_type=std_logic lab=A5}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=lpd5 sig_type=std_logic lab=Y5}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=lpb5 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 420 70 0 0 {name=lnd5 sig_type=std_logic lab=Y5}
 C {devices/lab_pin.sym} 380 100 0 0 {name=lng5 sig_type=std_logic lab=A5}
 C {devices/lab_pin.sym} 420 130 0 0 {name=lns5 sig_type=std_logic lab=VSS}

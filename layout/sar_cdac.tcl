@@ -23,7 +23,7 @@ box values 0 0 0 0
 # Keep the side below 6.64 um. Beyond it the row straps lie more than 8 um
 # apart (Magic's fringe halo) and the extracted top plate gains about 40 fF
 # to the substrate.
-set side      6.0
+set side      6.6
 set gap       1.5
 set row_gap   3.0
 set spine_gap 9.0

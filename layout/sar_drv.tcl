@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 
 # Seven inverters in a row, bit 6 at the left, NMOS on the VSS rail below and
-# PMOS in a VREF well above. Bits 6 and 5 have two fingers each side with the
-# output in the middle. Each gate pair is contacted on a poly bar between the
-# rows, over the source column, so Y can run straight up between them.
+# PMOS in a VREF well above. Bits 6 and 5 have four fingers each side with
+# the outputs on the odd columns, joined between the rows. Each gate group is
+# contacted on a poly bar between the rows, over the first source column, so
+# Y can run straight up beside it.
 
 set output build/layout/sar_drv.gds
 
@@ -65,9 +66,12 @@ set vref_y    5.35
 set well_high [expr {$vref_y + 0.15 + 0.24}]
 
 # bit, fingers, PMOS and NMOS finger widths
+# Bits 6 and 5 have four fingers because their bottom plates carry about
+# 0.59 and 0.50 pF of extracted line, shield and neighbour capacitance
+# beside their units, and two fingers left bit 6 at 32 ns at ss_cold.
 set bits {
-    6 2 2.0 1.0
-    5 2 1.5 0.75
+    6 4 2.0 1.0
+    5 4 1.5 0.75
     4 1 1.8 0.9
     3 1 1.0 0.5
     2 1 0.5 0.25
@@ -105,8 +109,14 @@ proc inverter {bit x0 fingers wp wn} {
         rect m1 [expr {$x - 0.08}] $ptop [expr {$x + 0.08}] $vref_y
         rect m1 [expr {$x - 0.08}] $vss_y [expr {$x + 0.08}] $nbottom
     }
-    set x [expr {$x0 + $pitch}]
-    rect m1 [expr {$x - 0.08}] $nbottom [expr {$x + 0.08}] $ptop
+    for {set k 1} {$k <= $fingers} {incr k 2} {
+        set x [expr {$x0 + $k * $pitch}]
+        rect m1 [expr {$x - 0.08}] $nbottom [expr {$x + 0.08}] $ptop
+    }
+    if {$fingers > 2} {
+        rect m1 [expr {$x0 + $pitch - 0.08}] [expr {$bar_y - 0.08}] \
+                [expr {$x0 + ($fingers - 1) * $pitch + 0.08}] [expr {$bar_y + 0.08}]
+    }
 
     # gates, joined on the bar and contacted over column 0
     set half [expr {$length / 2.0}]

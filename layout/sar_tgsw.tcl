@@ -2,9 +2,9 @@
 # sar_tgsw.tcl  top-plate sampling switch layout, drawn in Magic
 # ------------------------------------------------------------------------------
 
-# Both devices are split into fingers of 2.5 um on one column pitch, the NMOS
-# (two fingers) under the middle of the PMOS (four fingers), so the OUT and
-# the middle IN columns run straight through both rows on Metal1.
+# Both devices are split into fingers on one column pitch, the NMOS (two
+# fingers) under the middle of the PMOS (four fingers), so the OUT and the
+# middle IN columns run straight through both rows on Metal1.
 
 set output build/layout/sar_tgsw.gds
 
@@ -58,8 +58,14 @@ proc pin {net layer x y} {
 # ---- floorplan ---------------------------------------------------------------
 
 set pitch     0.60
-set finger    2.50
 set length    0.13
+
+# The NMOS carries the tracking at mid-rail at ss_cold. Fingers of 2.5 um
+# left it about ten times slower than one wide device (narrow-width effect),
+# so its fingers are 5 um. The PMOS keeps 2.5 um, since widening it would
+# add to the top-plate parasitic for little gain at mid-rail.
+set nmos_finger 5.00
+set pmos_finger 2.50
 
 # contact columns: PMOS on 0 to 4, NMOS on 1 to 3
 set columns   {0 1 2 3 4}
@@ -68,19 +74,19 @@ set nets      {IN OUT IN OUT IN}
 set vss_y     0.15
 set s_y       0.75
 set nmos_low  1.15
-set nmos_high [expr {$nmos_low + $finger}]
-set well_low  4.05
-set pmos_low  4.40
-set pmos_high [expr {$pmos_low + $finger}]
-set sb_y      7.30
-set vdd_y     7.85
+set nmos_high [expr {$nmos_low + $nmos_finger}]
+set well_low  [expr {$nmos_high + 0.40}]
+set pmos_low  [expr {$nmos_high + 0.75}]
+set pmos_high [expr {$pmos_low + $pmos_finger}]
+set sb_y      [expr {$pmos_high + 0.40}]
+set vdd_y     [expr {$pmos_high + 0.95}]
 set well_high [expr {$vdd_y + 0.15 + 0.24}]
 
 set left      -0.46
 set right     [expr {4 * $pitch + 0.46}]
 
-set in_y      6.20
-set out_y     5.10
+set in_y      [expr {$pmos_low + 1.80}]
+set out_y     [expr {$pmos_low + 0.70}]
 
 # ---- wells and ties ----------------------------------------------------------
 

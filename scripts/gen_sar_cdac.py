@@ -10,16 +10,16 @@ from pathlib import Path
 # Re-size the array here and in layout/sar_cdac.tcl together. Each top
 # plate's parasitic (CP_FF) stands in for the missing dummy unit, so 127 Cu +
 # Cp must equal 128 Cu within 0.5 %. Centring Cp on Cu would take a unit near
-# 80 fF, past the side at which the extracted Cp jumps (layout/sar_cdac.tcl)
-# and beyond what the switch tracks at ss_cold. The side is therefore the
-# largest that tracks within 0.1 LSB8 there (cdac bench, extracted array).
-CU_SIDE_UM   = 6.0
+# 88 fF, past the side at which the extracted Cp jumps (layout/sar_cdac.tcl).
+# The side is therefore the largest below that jump, and the switch is sized
+# to track this load at ss_cold (cells/sar_tgsw.sch).
+CU_SIDE_UM   = 6.6
 CAREA_FF_UM2 = 1.5
 CEDGE_FF_UM  = 0.04
 
 # ---- top-plate parasitic, fF a side ------------------------------------------
-WIRE_FF       = 51.5                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
-SWITCH_FF     = 11.6                # sar_tgsw off, twice the 5.8 fF of the half-width gate (.ac at tt)
+WIRE_FF       = 55.7                # array wiring to VSS and substrate, Magic extraction of layout/sar_cdac.tcl
+SWITCH_FF     = 16.0                # sar_tgsw off, .ac at tt on its Magic extraction
 COMPARATOR_FF = 7.5                 # sar_comp input, extracted, from the MSB step of the cdac bench at tt
 WELL_FF       = 9.0                 # n-well of sar_comp's input RC, in sar_analog.spice beside the comparator
 CP_FF         = WIRE_FF + SWITCH_FF + COMPARATOR_FF + WELL_FF
