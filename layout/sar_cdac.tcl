@@ -119,7 +119,8 @@ set spine     [expr {$axis + $side + $spine_gap / 2.0}]
 # centroid sits on it. The pairs are spread so that each bit also takes its
 # share of the field's second moments and of the edge sites, which cancels
 # a bowl-shaped gradient and the edge units' extra coupling. Bit 0 and the
-# inner dummy take two corners.
+# inner dummy take two corners. scripts/gen_sar_cdac.py --check-map prints
+# each bit's residual moments and edge count for this block.
 set field {
     5666564d
     65666635
