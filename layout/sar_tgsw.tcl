@@ -61,7 +61,7 @@ set pitch     0.60
 set length    0.13
 
 # The NMOS carries the tracking at mid-rail at ss_cold. Fingers of 2.5 um
-# left it about ten times slower than one wide device (narrow-width effect),
+# tracked about ten times worse than one wide device (narrow-width effect),
 # so its fingers are 5 um. The PMOS keeps 2.5 um, since widening it would
 # add to the top-plate parasitic for little gain at mid-rail.
 set nmos_finger 5.00
