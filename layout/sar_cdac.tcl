@@ -119,25 +119,25 @@ set spine     [expr {$axis + $side + $spine_gap / 2.0}]
 # centroid sits on it. The pairs are spread so that each bit also takes its
 # share of the field's second moments and of the edge sites, which cancels
 # a bowl-shaped gradient and the edge units' extra coupling. Bit 0 and the
-# inner dummy take two corners. scripts/gen_sar_cdac.py --check-map prints
-# each bit's residual moments and edge count for this block.
+# inner dummy take two corners. The block is written by
+# scripts/gen_sar_cdac.py --map, a seeded search under that rule.
 set field {
-    5666564d
-    65666635
-    35466456
-    52615625
-    46463666
-    66556556
-    46534466
-    66556666
-    66665566
-    66443564
-    65565566
-    66636464
-    52651625
-    65466453
-    53666656
-    04656665
+    6465656d
+    66562366
+    43556456
+    66566654
+    56634146
+    55566556
+    26646655
+    66666463
+    36466666
+    55664662
+    65566555
+    64143665
+    45666566
+    65465534
+    66326566
+    06565646
 }
 
 proc assign_bits {} {
