@@ -468,6 +468,25 @@ on come from the comparator study of section 3.
        and cold (narrow-width effect); the schematic with ng=2 and ng=4
        gives the extracted figure.
      - See the next failure.
+   * - Once the array was drawn, tracking failed its 0.1 LSB8 on all five
+       samples at ss_cold (0.118 to 0.546 LSB8, cdac bench, extracted
+       leaves, 6.0 um unit).
+     - The drawn NMOS of 2.5 um fingers, weak at mid-rail and cold, charged
+       about 7 pF of top plate.
+     - The NMOS is two 5 um fingers (10 um); the PMOS stays four 2.5 um
+       fingers, since it helps little at mid-rail and adds to Cp. Tracking
+       then read 0.0044 to 0.0204 LSB8 on the five samples at ss_cold.
+   * - The wider switch left the gain at -0.397 % at tt with a 6.0 um unit.
+     - It adds about 4 fF to each top plate's Cp (88.2 fF in all: array
+       wiring 55.7, switch 16.0, comparator input 7.5, n-well estimate 9).
+     - Unit side 6.6 um (66.4 fF), below the halo step: -0.166, -0.245 and
+       -0.341 % at ss_cold, tt and ff_hot.
+   * - The driver's bit 6 took 32.2 ns to settle at ss_cold once loaded as
+       drawn (budget 28 ns).
+     - The drawn bit 6 plate carries 0.59 pF of extracted line, shield and
+       neighbour capacitance besides its 64 units; the first bench assumed
+       2 to 8 fF.
+     - Bits 6 and 5 in four fingers (8/4 um and 6/3 um): 17.1 ns.
 
 2. Supply step with mismatch
 ============================
