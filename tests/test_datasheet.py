@@ -149,3 +149,14 @@ def test_source_of_each_kind_of_row():
 
 def test_markup_in_a_row_is_escaped():
     assert datasheet.plain("|model - analysis| of noise_lsb8") == r"\|model - analysis\| of noise\_lsb8"
+
+
+def test_cdac_steps_read_from_the_bench_log():
+    lines = [f"step_lsb8_{side}{bit} = {2 ** bit + 0.001 * bit}\nerror_lsb8_{side}{bit} = {0.001 * bit}"
+             for side in "pn" for bit in range(7)]
+    text = "\n".join(lines) + "\ncoupling_cu = 0.0002\n"
+    steps, coupling = datasheet.cdac_steps(text)
+    assert steps["p"][6] == (64.006, 0.006) and steps["n"][0] == (1.0, 0.0)
+    assert coupling == 0.0002
+    with pytest.raises(DatasheetError, match="error_lsb8_n3"):
+        datasheet.cdac_steps(text.replace("error_lsb8_n3", "eror_lsb8_n3"))
