@@ -70,6 +70,14 @@ proc via23 {x y} {
     pad via3 $x $y 0.20 0.20
 }
 
+# Metal2 to Metal5 on one spot, with square Metal3 and Metal4 for their area rule
+proc via25 {x y} {
+    via23 $x $y
+    pad m4   $x $y 0.38 0.38
+    pad m5   $x $y 0.29 0.20
+    pad via4 $x $y 0.20 0.20
+}
+
 # ---- devices -----------------------------------------------------------------
 
 # A row of single-finger devices that share diffusion, drawn left to right.
@@ -384,10 +392,13 @@ set top          [expr {$vdd_ring_top + 1.14}]
 set track(clkb)  [expr {$pmos_y + 0.70}]
 
 # The NAND latch outputs cross the cell above the PMOS row, over the n+ ring,
-# away from the latch. They keep 0.58 um apart, because a flip swings them in
-# opposite directions, and at 0.21 um their 5.7 fF of coupling cost 16 fJ a flip.
+# away from the latch. Q runs on Metal5, because on Metal3 beside the clkb
+# track its 2.3 fF of coupling cost 3 fJ a cycle, and QB beside it cost more
+# on every flip, which swings the two in opposite directions.
 set track(Q)     [expr {$vdd_ring_top + 0.22}]
 set track(QB)    [expr {$vdd_ring_top + 1.00}]
+set layer(Q)     m5
+set layer(QB)    m3
 
 # ---- wells and rings ---------------------------------------------------------
 
@@ -460,6 +471,16 @@ foreach x [list [sdx XAP 1] [sdx CP 2]] {
 }
 hwire m4 [sdx XAP 1] [sdx CP 2] $pmos_y 0.20
 net_label hold m4 0.0 $pmos_y
+
+# a Metal2 column onto the Q or QB track
+proc track_via {net x} {
+    global track layer
+    if {$layer($net) eq "m5"} {
+        via25 $x $track($net)
+    } else {
+        via2 $x $track($net)
+    }
+}
 
 # ---- one half ----------------------------------------------------------------
 
@@ -635,10 +656,10 @@ proc half {names} {
     strip_via $x [expr {($bottom + $top) / 2.0}]
     column $x $link_y $track($net(q))
     via2 $x $link_y
-    via2 $x $track($net(q))
+    track_via $net(q) $x
     hwire m3 $x [sdx OB 2] $link_y 0.20
     column [gx MS4] [gy MS2] $track($other)
-    via2 [gx MS4] $track($other)
+    track_via $other [gx MS4]
 
     # cascode gate on VDD through the n+ ring
     vwire m1 [gx MC1] [gy MC1] [expr {$vdd_ring_low + 0.15}] 0.16
@@ -709,8 +730,8 @@ vwire m1 [expr {-$x}] $top $y 0.16
 hwire m1 [expr {[gx M5] - 0.13}] [expr {0.08 - $x}] $y 0.16
 
 # NAND latch outputs cross over the whole cell
-hwire m3 [sdx PB 1] [expr {-[gx MS4]}] $track(Q) 0.20
-hwire m3 [gx MS4] [expr {-[sdx PB 1]}] $track(QB) 0.20
+hwire $layer(Q)  [sdx PB 1] [expr {-[gx MS4]}] $track(Q) 0.20
+hwire $layer(QB) [gx MS4] [expr {-[sdx PB 1]}] $track(QB) 0.20
 
 hwire m3 [gx MR5] [gx MT] $track(clkb) 0.20
 net_label clkb m3 3.0 $track(clkb)
@@ -724,7 +745,7 @@ pin NTRIM1 m2 [gx ME1] $boundary
 pin NTRIM0 m2 [gx ME0] $boundary
 pin INP    m1 $input_pin $tie_y
 pin INN    m1 [expr {-$input_pin}] $tie_y
-pin Q      m3 -6.0 $track(Q)
+pin Q      m5 -6.0 $track(Q)
 pin QB     m3 6.0 $track(QB)
 pin VDD    m1 -1.0 [expr {$vdd_ring_top + 0.15}]
 pin VSS    m1 0 [expr {$base + 0.15}]
