@@ -347,10 +347,13 @@ cascode and kept 2 mV of the last decision (0.5 mV of memory).} -1100 -640 0 0 0
 T {output inverters
 MIA and MIB put a light load on outa and outb. MJA and MJB
 drive the SR latch, and the second stage keeps the latch
-state off outa and outb.} 880 -660 0 0 0.2 0.2 {}
+state off outa and outb. MJA1 and MJB1 only restore sa and sb
+during reset, so they are as narrow as MJA2 and MJB2.} 880 -660 0 0 0.2 0.2 {}
 T {NAND SR latch
 It holds through reset, while sa and sb rest high.
-sa low sets Q.} 1300 -90 0 0 0.2 0.2 {}
+sa low sets Q. Every device is 0.3 um wide: sa or sb
+falls on every decision and Q and QB swing on every flip,
+and at 0.6 um their gates and drains cost a few fJ a decision.} 1300 -90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1220 600 0 0 {name=p1 lab=CLKC}
 C {devices/ipin.sym} -1100 -900 0 0 {name=p2 lab=NTRIM2}
 C {devices/ipin.sym} -1100 -860 0 0 {name=p3 lab=NTRIM1}
@@ -480,35 +483,35 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=MIB1 l=0.13u w=0.3u ng=1 m=1 m
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MIB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -860 0 0 {name=MJA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -860 0 0 {name=MJA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1160 -910 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1040 -800 0 0 {name=l77 sig_type=std_logic lab=ia}
 C {devices/lab_wire.sym} 1240 -800 0 0 {name=l78 sig_type=std_logic lab=sa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -740 0 0 {name=MJA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1160 -690 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -420 0 0 {name=MJB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -420 0 0 {name=MJB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1160 -470 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1040 -360 0 0 {name=l81 sig_type=std_logic lab=ib}
 C {devices/lab_wire.sym} 1240 -360 0 0 {name=l82 sig_type=std_logic lab=sb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -300 0 0 {name=MJB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1160 -250 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -860 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1360 -910 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -860 0 1 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1620 -910 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -740 0 0 {name=MS3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -740 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1460 -740 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1360 -680 0 1 {name=l87 sig_type=std_logic lab=qs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -620 0 1 {name=MS4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -620 0 1 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1360 -570 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -420 0 0 {name=MS5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -420 0 0 {name=MS5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1360 -470 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -420 0 1 {name=MS6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1620 -470 0 0 {name=l90 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -300 0 0 {name=MS7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -300 0 0 {name=MS7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1360 -240 0 1 {name=l92 sig_type=std_logic lab=qbs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -180 0 1 {name=MS8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -180 0 1 {name=MS8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1360 -130 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -360 0 0 {name=MH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 80 -360 0 0 {name=l94 sig_type=std_logic lab=clkb}

@@ -603,14 +603,17 @@ proc half {names} {
 
     # output NMOS: inverters, then the NAND latch
     chain OA n -7.96 $latch_y 1 $latch_h 0.41 {sa {MJA2 0.13 0.3} VSS}
-    chain OB n -10.11 $latch_y 1 $latch_h 0.41 {VSS {MS4 0.13 0.6} qs {MS3 0.13 0.6} Q}
+    chain OB n -10.11 $latch_y 1 $latch_h 0.41 {VSS {MS4 0.13 0.3} qs {MS3 0.13 0.3} Q}
     drop OA 1 $vss_y
     drop OB 0 $vss_y
 
+    # qs takes no wire, so its strip is drawn longer for the Metal1 area rule
+    vwire m1 [sdx OB 1] [expr {$latch_y - 0.29}] [expr {$latch_y + 0.29}] 0.16
+
     # PMOS row: the ya reset between the inverter and the outputs
     chain R5 p -5.73 $pmos_y 1 $pmos_h 0.41 {ya {MR5 0.13 0.15} VDD} 1
-    chain PA p -7.96 $pmos_y -1 $pmos_h 0.41 {sa {MJA1 0.13 0.6} VDD}
-    chain PB p -10.11 $pmos_y -1 $pmos_h 0.41 {VDD {MS2 0.13 0.3} Q {MS1 0.13 0.6} VDD}
+    chain PA p -7.96 $pmos_y -1 $pmos_h 0.41 {sa {MJA1 0.13 0.3} VDD}
+    chain PB p -10.11 $pmos_y -1 $pmos_h 0.41 {VDD {MS2 0.13 0.3} Q {MS1 0.13 0.3} VDD}
     foreach {name k} {R5 1 PA 1 PB 0 PB 2} {
         lassign $sd($name,$k) x bottom top
         vwire m1 $x $top [expr {$vdd_ring_top + 0.15}] 0.16
