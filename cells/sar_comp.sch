@@ -353,7 +353,7 @@ T {NAND SR latch
 It holds through reset, while sa and sb rest high.
 sa low sets Q. Every device is 0.3 um wide: sa or sb
 falls on every decision and Q and QB swing on every flip,
-and at 0.6 um their gates and drains cost a few fJ a decision.} 1300 -90 0 0 0.2 0.2 {}
+and at 0.6 um their gates and drains cost 2.6 fJ more a decision.} 1300 -90 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1220 600 0 0 {name=p1 lab=CLKC}
 C {devices/ipin.sym} -1100 -900 0 0 {name=p2 lab=NTRIM2}
 C {devices/ipin.sym} -1100 -860 0 0 {name=p3 lab=NTRIM1}
