@@ -29,7 +29,7 @@ rtr0    tr0s    ntrim0  1k
 * ---- inputs on the CDAC top plates ---------------------------------------------
 * The input changes sign every second reset, so the SR latch flips on half the
 * decisions, as it does on the random decisions of a busy input. A flip costs
-* about 25 fJ more than a repeated decision, mostly in the Q and QB wiring.
+* more than a repeated decision, since Q and QB and their loads swing.
 vinp    inps    0       pulse({vcm-vstep/2} {vcm+vstep/2} 62.5n 1n 1n 124n 250n)
 vinn    inns    0       pulse({vcm+vstep/2} {vcm-vstep/2} 62.5n 1n 1n 124n 250n)
 rinp    inps    inp     1k

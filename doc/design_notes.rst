@@ -446,6 +446,18 @@ on come from the comparator study of section 3.
    * - A flip of the SR latch cost about 33 fJ more than a repeated decision.
      - Q and QB ran 0.21 um apart, with 5.7 fF between them.
      - QB moved 0.58 um from Q (2.8 fF, about 25 fJ a flip).
+   * - comp_energy still read 0.1040 pJ at setting 0 at tt (limit 0.1), with
+       settings 1 and 2 at 0.1016 and 0.1032.
+     - Q crossed the cell on Metal3 beside the clkb track (2.31 fF) and QB
+       (2.80 fF), and the SR latch and its drivers were 0.6 um wide.
+     - Two further attempts: Q on Metal5 (clkb coupling 0.37 fF, QB 1.59 fF)
+       gave 0.1007 pJ, and the SR latch and its drivers at 0.3 um then gave
+       0.0981 pJ at setting 0 and at most that at every other setting (signoff
+       sim at tt, extracted). The narrower latch needed its qs strip drawn
+       0.58 um long for the Metal1 area rule. Both changes reordered the
+       extracted devices and so redrew the mismatch samples; with the devices
+       put back in the earlier order, sample 3 at ss_cold read the earlier
+       offset and distances within one search step.
    * - The drawn array's top plate had 81.5 fF of wiring.
      - A Metal5 shield lay under every TopMetal1 strap.
      - The straps between units run over bare substrate, where no line
