@@ -234,12 +234,12 @@ def model_bench(env):
         quiet, level, rippled, expected = runs[sample]
         enob_worst, gain_worst = worst[sample]
         results.append({
-            "enob":                  quiet["enob"],
-            "enob8":                 quiet["enob8"],
-            "enob_gain":             quiet["enob"] - quiet["enob8"],
-            "sndr_error_db":         abs(quiet["sndr_db"] - expected),
-            "ripple_enob_loss":      level["enob"] - rippled["enob"],
-            "enob_worst_offset":     enob_worst,
+            "enob":                   quiet["enob"],
+            "enob8":                  quiet["enob8"],
+            "enob_gain":              quiet["enob"] - quiet["enob8"],
+            "sndr_error_db":          abs(quiet["sndr_db"] - expected),
+            "ripple_enob_loss":       level["enob"] - rippled["enob"],
+            "enob_worst_offset":      enob_worst,
             "enob_gain_worst_offset": gain_worst,
         })
         thresholds_text = " ".join(f"{value:.3f}" for value in params["threshold_mv"])
