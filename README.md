@@ -7,7 +7,7 @@ decision the comparator fires three more times against the frozen CDAC. The coun
 among those four noisy decisions picks one of five levels from a fixed table of posterior
 means, T = {-3, -1, 0, +1, +3} LSB10, which extends the 8-bit code to 10 bits ("Analysis of
 SAR ADC Performance Enhancement Utilizing Stochastic Resonance", section III). Every decision
-runs with one noise level near 0.37 LSB8, set by a three-bit trim (NTRIM) at the operating
+runs with one noise level near 0.39 LSB8, set by a three-bit trim (NTRIM) at the operating
 conditions.
 
 ## 1. Block diagram
@@ -127,12 +127,13 @@ budgets missed on the drawn cell and their attempts in section 6.
 
 ## 3. Use
 
-Two commands cover daily work. `make typical` netlists the cells, builds the logic's d_cosim
-library and converts the six static inputs on transistors at the typical corner, printing each
-code8 and code10. `make test` builds everything from source (the comparator layout included),
-runs `signoff run` whole on each configuration in signoff/, the logic testbench, the project's
-layout rule script on the drawn comparator and the Python tests. CI runs `.ci/run`, which
-installs what it needs and calls `make test`. On this 8-core machine the run of section 2
+Two commands cover daily work. `make typical` netlists the cells, draws the four leaves,
+builds the logic's d_cosim library and converts the six static inputs on transistors at the
+typical corner, printing each code8 and code10. `make test` builds everything from source,
+runs `signoff run` whole on each configuration in signoff/ (the converter and each drawn
+leaf), the logic testbench, the project's layout rule script on every drawn leaf and the
+Python tests. CI runs `.ci/run`, which installs what it needs, runs `make typical` as a new
+clone would, and then `make test`. On this 8-core machine the run of section 2
 took 1618 s, under the 30 minutes that the work aims for; the same machine took 2112 s on
 commit 0046526, before the threshold searches were narrowed and the model bench ran its
 simulations side by side (design notes, section 1).
@@ -229,7 +230,7 @@ temperature was not run.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: sar_tgsw, sar_cdac (typed out by scripts/gen_sar_cdac.py), sar_drv, sar_comp |
-| layout/ | sar_comp.tcl, the Magic script that draws the comparator |
+| layout/ | the Magic scripts that draw the four leaves: sar_comp, sar_cdac (its bit map written by scripts/gen_sar_cdac.py), sar_tgsw, sar_drv |
 | spice/ | sar_analog and the dabsar top, hand-written SPICE |
 | rtl/ | sar_ctrl and its d_cosim wrapper, SystemVerilog |
 | model/ | the real-number SystemVerilog model of the converter around sar_ctrl |
