@@ -8,7 +8,10 @@
 * halve 1.25 mV eight times (+-2.5 mV, 10 uV at the end), with a decision forced
 * by 50 mV ahead of each search decision, high and then low, for the threshold
 * after a 1 and after a 0. The supply sensitivity is each sample's own, from
-* comp_offset.sp. The step cap is 20 ps, as in the static threshold benches.
+* comp_offset.sp. The tracking transient's step cap is 50 ps: memory is the
+* difference of two thresholds of the same run, and at tt it read 0 at 50 and
+* at 20 ps, the decision time 1.4450 and 1.4462 ns. The decision-time runs keep
+* 20 ps.
 
 .param vdd=1.2 vref=0.9
 .param tr2=0 tr1=0 tr0=0
@@ -87,7 +90,7 @@ let missed = 0
 
 * ---- threshold in each segment -----------------------------------------------------
 * read 45 ns into the last period of the segment, after its last step
-tran 20p 3.02u
+tran 50p 3.02u
 let ends = vector(3)
 let ends[0] = 14
 let ends[1] = 31

@@ -73,10 +73,10 @@ def mismatch_header(text, seed):
 
 # The tracking deck stopped now and then with "timestep too small" on one
 # mismatch sample (twice in 15 runs of the sign-off of 2026-12-25, with a
-# 0.5 ns cap). Such a run is repeated once with the step cap of its
-# transients moved, and a second stop fails the bench.
-TRACKING_STEP = "tran 20p "
-RETRY_STEP    = "tran 25p "
+# 0.5 ns cap). Such a run is repeated once with the step cap of its long
+# transient moved, and a second stop fails the bench.
+TRACKING_STEP = "tran 50p "
+RETRY_STEP    = "tran 40p "
 STOPPED       = re.compile(r"Timestep too small|simulation\(s\) aborted")
 
 

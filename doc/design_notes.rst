@@ -423,9 +423,11 @@ on come from the comparator study of section 3.
        it is given ten points in place of five, so the path rows and the
        model read the same search on the same grid (9.941, 10.801, 9.746,
        10.098, 9.902, 9.980, 10.020 and 9.980 mV for decisions 8 and 1 to 7,
-       94 s). The tracking deck was removed; model_comparator keeps memory and
-       decision time at 20 ps, and each sample's own supply sensitivity comes
-       from the same search.
+       94 s). The tracking deck was removed, and each sample's own supply
+       sensitivity comes from the same search. model_comparator keeps memory
+       (a difference of two thresholds of one run) at a 50 ps step cap and its
+       decision-time runs at 20 ps; at tt memory read 0 at 50 and at 20 ps,
+       and the decision time 1.4450 and 1.4462 ns (69 s against 138 s).
    * - The model bench's first run with each sample's own supply sensitivity
        read 0.000 mV/V on all five samples at tt.
      - comp_offset.sp took the supply step of each point from a vector built
