@@ -222,7 +222,8 @@ def model_bench(env):
                         *[convert(sample, "level", RIPPLE_CONVERSIONS) for sample in SAMPLES],
                         *[convert(sample, "rippled", RIPPLE_CONVERSIONS, RIPPLE_MV) for sample in SAMPLES],
                         *[partial(analysis.sndr_db, by_params[sample]) for sample in SAMPLES],
-                        *[partial(analysis.evaluate, params) for sample in SAMPLES for params in offsets[sample]])
+                        *[partial(analysis.evaluate, params, points=analysis.OFFSET_POINTS)
+                          for sample in SAMPLES for params in offsets[sample]])
     runs = {sample: done[index:4 * count:count] for index, sample in enumerate(SAMPLES)}
     spread = done[4 * count:]
     worst = {sample: analysis.worst_of(spread[index * analysis.OFFSETS:(index + 1) * analysis.OFFSETS])
