@@ -388,6 +388,23 @@ on come from the comparator study of section 3.
        long runs (784 s in), still ends the spec stage. The same run on commit
        d5cb8db, which only moves the model's thread-pool helper, took 1526 s
        with the same verdicts and figures.
+   * - With every leaf drawn, .ci/run took 2478 s on commit cd344f6 in a clean
+       clone with an empty HOME (spec stage 1707 s, faults 599 s), over the
+       40 minutes aimed for.
+     - In each model bench and model_match the memory deck, model_comparator,
+       now tracked at a 20 ps step cap, was the last of the side-by-side runs
+       (8 minutes at tt under the sign-off's load, 138 s alone), and the
+       fault comp_gate_labels reruns the model bench at three corners. The
+       eight offsets of each sample cost 2.3 s an analysis at 16384 points.
+     - model_comparator tracks memory at 50 ps and keeps 20 ps for its
+       decision-time runs (69 s alone, the same memory and decision time at
+       tt), and the offsets are analysed on 4096 points, which give the
+       16384-point figures to 1e-4 bit. .ci/run on commit 45ee44a then took
+       2150 s (spec stage 1564 s, faults 364 s), exit 0, with the same
+       figures as on cd344f6 for every row of both runs. That run also
+       holds cdac_step_error and cdac_tracking at every corner, which ran
+       at tt only on cd344f6 because a row with samples and no corners
+       takes its samples at the typical corner.
    * - The first candidates for a planted circuit fault that moves a model
        figure were not caught: the reset devices of the integration nodes
        gated by VDD (memory -0.42 mV, enob_gain 0.501 at tt), the input RC

@@ -27,53 +27,62 @@ conditions.
 The comparator takes its noise from an RC in front of each pair gate: a PMOS channel of
 0.2 to 0.6 MOhm (gate on VSS, n-well on the input) feeds the gate, so each decision sees
 close to kT/C of the gate node, drawn afresh every period. The pair itself is cascoded and
-keeps a pre-gain that divides the latch offset, so the threshold holds still along the
-search and against the supply (the path and supply rows of section 2). The trim enables up to three further pair branches, each
+keeps a pre-gain that divides the latch offset, so the threshold moves little along the
+search and against the supply (the path and supply rows of section 2; decision 1 at
+ss_cold misses its budget on one of five samples). The trim enables up to three further pair branches, each
 with its own input RC, and so lowers the noise in eight steps.
 
 ## 2. Results
 
-Every figure below is from the sign-off made by `.ci/run` on commit 14c4db7 in a clean
-clone with an empty HOME, started 2026-12-25 11:09 UTC (`signoff run` on
-signoff/dabsar.toml and signoff/sar_comp.toml, side by side), unless the row names another
-run. The comparator is the extracted sar_comp (drawn by layout/sar_comp.tcl, wiring
-capacitance only); the switches, drivers, CDAC and kit cells are simulated from their
-schematics, since they are not drawn yet. The ENOB rows come from the real-number model
-(model/), which takes every comparator and CDAC parameter from transistor runs at the same
-corner, the thresholds of decisions 1 to 8 on each of five fixed-seed mismatch samples,
-and reports the worst sample. dabsar ended SIGNOFF OPEN: every row met but
-trim_range and supply_step_budget, both on signoff/pending with three recorded attempts,
-and all three planted faults of dabsar.toml caught (the logic table swapped, trim branch 0
-drawn wide, the trim branches' gates joined to the pair's, which the model's enob_gain
-catches). sar_comp ended SIGNOFF PASS (DRC, LVS, extraction, comp_noise at three corners
-and its layout fault). The run took 1618 s, and its last step built the datasheet
-(doc/datasheet.rst).
+Every figure below is from the sign-off made by `.ci/run` on commit 45ee44a in a clean
+clone with an empty HOME, started 2026-12-25 16:34 UTC (`signoff run` on
+signoff/dabsar.toml and on the four leaf configurations, side by side), unless the row names
+another run. All four analog leaves are drawn and every converter figure rests on their
+extracted netlists (wiring capacitance only): the comparator sar_comp, the capacitor array
+sar_cdac, the sampling switch sar_tgsw and the bottom-plate drivers sar_drv. The kit's
+standard cells (buffers, the clock gate) are simulated from the kit's transistor netlists,
+which is why signoff prints "met on the schematic" for the converter benches. The ENOB rows
+come from the real-number model (model/), which takes every comparator and CDAC parameter
+from transistor runs on the extracted leaves at the same corner: each of five fixed-seed
+mismatch samples brings its own thresholds of decisions 1 to 8, its own supply sensitivity
+and its own fourteen bit steps, and the worst sample is reported. dabsar ended SIGNOFF
+OPEN: every row met but trim_range, supply_step_budget and path_decision_1, all three on
+signoff/pending, and all three planted faults of dabsar.toml caught. sar_comp, sar_cdac,
+sar_tgsw and sar_drv each ended SIGNOFF PASS (DRC, LVS, extraction and the block's own row;
+the comparator's and the array's layout faults caught). The run took 2150 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| codes: 8-bit codes against ideal at six levels | within 1 LSB8 | 0.83 | 0.00 | 0.83 | met |
-| codes_mismatch: samples 1 to 5 at tt | within 1 LSB8 | 0.83, 0.67, 0, 0, 0.83 | | | met |
-| comp_noise, the chosen setting | 0.25 to 0.6 LSB8 | 0.364 | 0.361 | 0.364 | met |
-| noise_trimmed | 0.34 to 0.41 LSB8 | 0.364 | 0.361 | 0.364 | met |
-| trim_step | at most 1.12 | 1.095 | 1.107 | 1.110 | met |
-| trim_range | at least 1.9 | 1.525 | 1.532 | 1.457 | missed, pending |
-| decision_time, slowest of every setting and case | at most 25 ns | | 12.5 | | met |
-| decision_budget (the plan's) | at most 15 ns | 3.5 | 12.5 | 1.8 | met |
-| supply_step, five samples | at most 2 mV | 0.28 to 1.34 | 0.16 to 1.78 | 0.16 to 0.97 | met |
+| codes: 8-bit codes against ideal at six levels | within 1 LSB8 | 0.67 | 0.83 | 0.67 | met |
+| codes_mismatch: samples 1 to 5 at tt | within 1 LSB8 | 0, 0.67, 0.50, 0.83, 0 | | | met |
+| comp_noise, the chosen setting | 0.25 to 0.6 LSB8 | 0.388 | 0.396 | 0.391 | met |
+| noise_trimmed | 0.37 to 0.41 LSB8 | 0.388 | 0.396 | 0.391 | met |
+| trim_step | at most 1.12 | 1.094 | 1.102 | 1.079 | met |
+| trim_range | at least 1.9 | 1.538 | 1.548 | 1.499 | missed, pending |
+| decision_time, slowest of every setting and case | at most 25 ns | | 13.1 | | met |
+| decision_budget (the plan's) | at most 15 ns | 3.6 | 13.1 | 1.8 | met |
+| supply_step, five samples | at most 2 mV | 0.09 to 1.03 | 0.09 to 1.22 | 0.16 to 0.91 | met |
 | supply_step_budget (the plan's) | at most 1 mV | same figures | | | missed, pending |
-| offset at decision 8, samples 1 to 5 | within 40 mV | 8.7, 5.3, 10.6, 2.4, 11.9 | | | met |
-| memory (the search resolves 3.7 uV) | at most 0.35 mV | 0.0037 | 0.0037 | 0.0037 | met |
+| offset at decision 8, five samples | within 40 mV | 0.33 to 17.60 | 0.57 to 23.42 | 1.04 to 12.32 | met |
+| path_decision_1, five samples | within 10 mV | 0.27 to 5.94 | 0 to 10.86 | 0.59 to 4.96 | missed at ss_cold, pending |
+| path_decision_2 to 4, five samples | within 4, 2 and 1 mV | met | met | met | met |
+| memory (the search resolves 3.7 uV) | at most 0.35 mV | 0 | 0 | 0 | met |
 | q_held through reset | at least 0.95 V | 1.20 | 1.08 | 1.32 | met |
-| drift over decision 8 and the repeats | at most 0.05 LSB8 | 1.4e-6 | 1.4e-6 | 1.3e-5 | met |
-| drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 1.3e-5 | met |
-| cdac_gain | within 0.5 % | 0.012 | 0.042 | -0.025 | met |
-| power at 1 MS/s | at most 60 uW | 23.9 (VDD 20.9, VREF 3.0) | | | met |
-| enob, model, worst of five samples | at least 7.5 bit | 7.684 | 7.654 | 7.684 | met |
-| enob_gain, word less code8, worst sample | at least 0.5 bit | 0.515 | 0.510 | 0.519 | met |
-| model_tracks_analysis | at most 0.5 dB | 0.035 | 0.029 | 0.016 | met |
-| model_match, code8 at six levels | at least 5 | 5 | 6 | 5 | met |
-| enob_typ (stretch) | at least 7.9 bit | 7.684 | | | missed, out of reach of the scheme |
-| ripple_loss, 20 mV of supply ripple (stretch) | at most 0.3 bit | 0.003 | 0.001 | 0.001 | met |
+| comp_energy, largest of the eight settings | at most 0.1 pJ | 0.098 | | | met |
+| drift over decision 8 and the repeats | at most 0.05 LSB8 | 1.4e-6 | 2.3e-6 | 5.3e-6 | met |
+| drift_leakage, ff_hot at 1.08 V | at most 0.05 LSB8 | | | 6.5e-6 | met |
+| cdac_gain | within 0.5 % | -0.246 | -0.167 | -0.342 | met |
+| cdac_step_error, five samples | at most 0.05 LSB8 | 0.0068 to 0.0178 | 0.0066 to 0.0175 | 0.0069 to 0.0180 | met |
+| cdac_tracking, five samples | at most 0.1 LSB8 | 0 | 0.0044 to 0.0204 | 0.00003 | met |
+| cdac_coupling | at most 0.02 Cu | 0.00016 | 0.00014 | 0.00036 | met |
+| power at 1 MS/s | at most 60 uW | 20.8 (VDD 13.5, VREF 7.2) | | | met |
+| enob, model, worst of five samples | at least 7.5 bit | 7.635 | 7.597 | 7.630 | met |
+| enob_gain, word less code8, worst sample | at least 0.5 bit | 0.531 | 0.525 | 0.524 | met |
+| enob_gain_worst_offset, worst of eight offsets | at least 0.515 bit | 0.523 | 0.518 | 0.522 | met |
+| model_tracks_analysis | at most 0.5 dB | 0.022 | 0.041 | 0.017 | met |
+| model_match, code8 at six levels | at least 5 | 6 | 5 | 6 | met |
+| enob_typ (stretch) | at least 7.9 bit | 7.635 | | | missed, out of reach of the scheme |
+| ripple_loss, 20 mV of supply ripple (stretch) | at most 0.3 bit | 0.004 | 0.002 | 0.004 | met |
 | repeat_binomial, n on a held residue of 0 LSB8 | at most 0.2 | 0.014 | | | met |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -81,49 +90,75 @@ and its layout fault). The run took 1618 s, and its last step built the datashee
 | hold_slack, fast, 5 % derate | at least 0 ns | 0.091 | | | met |
 | route_violations | 0 | 0 | | | met |
 
+Each drawn leaf has a configuration of its own with one row on the block alone:
+
+| Leaf | Area (um2) | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| sar_comp | 415.3 | comp_noise at the chosen setting | 0.25 to 0.6 LSB8 | 0.388 | 0.396 | 0.392 |
+| sar_cdac | 34053 | cdac_block_gain, MSB step, converter loads stated | within 0.5 % | -0.257 | -0.199 | -0.327 |
+| sar_tgsw | 36.4 | tgsw_track, 312.5 ns from 1 kOhm at mid-rail | at most 0.1 LSB8 | | 0.0091 | |
+| sar_drv | 78.4 | drv_settle, bit 6 plate within 0.1 LSB8 | at most 28 ns | | 17.1 | |
+
 The distances of the thresholds at the common modes of decisions 1 to 4 from that of
-decision 8, on the five samples at tt (budgets 10, 4, 2 and 1 mV):
+decision 8, on the five samples at each corner (budgets 10, 4, 2 and 1 mV), mV:
 
-| Sample | 1 | 2 | 3 | 4 | 5 |
+| Corner and decision | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 |
 |---|---|---|---|---|---|
-| decision 1, mV | 4.53 | 0.00 | 1.41 | 3.79 | 4.22 |
-| decision 2, mV | 0.86 | 1.33 | 0.39 | 1.48 | 1.64 |
-| decision 3, mV | 0.70 | 0.43 | 0.23 | 0.82 | 0.90 |
-| decision 4, mV | 0.23 | 0.23 | 0.08 | 0.35 | 0.39 |
+| tt, decision 1 | 4.34 | 0.27 | 4.69 | 5.94 | 0.94 |
+| tt, decision 2 | 1.64 | 0.16 | 0.39 | 2.81 | 0.94 |
+| tt, decision 3 | 0.94 | 0.00 | 0.59 | 1.41 | 0.35 |
+| tt, decision 4 | 0.39 | 0.00 | 0.20 | 0.62 | 0.20 |
+| ss_cold, decision 1 | 5.23 | 0.00 | 10.86 | 9.53 | 1.52 |
+| ss_cold, decision 2 | 1.84 | 0.20 | 1.60 | 2.07 | 1.17 |
+| ss_cold, decision 3 | 0.98 | 0.00 | 1.45 | 0.98 | 0.51 |
+| ss_cold, decision 4 | 0.39 | 0.00 | 0.51 | 0.43 | 0.23 |
+| ff_hot, decision 1 | 1.13 | 0.59 | 1.05 | 4.96 | 1.68 |
+| ff_hot, decision 2 | 0.27 | 0.00 | 0.04 | 2.42 | 1.29 |
+| ff_hot, decision 3 | 0.23 | 0.08 | 0.12 | 1.25 | 0.51 |
+| ff_hot, decision 4 | 0.08 | 0.04 | 0.00 | 0.59 | 0.27 |
 
-The supply step on each sample, the largest over the eight trim settings, mV (row at
-most 2, the plan's budget 1):
+The steps of the array's bits at tt, nominal, on each top plate, in LSB8 of the
+differential input, with their errors from binary at each corner (the unit fitted to each
+side's seven steps). The largest shift of a top plate from a moving bottom plate of the
+other side was 0.00036 Cu (ff_hot):
 
-| Corner | 1 | 2 | 3 | 4 | 5 |
-|---|---|---|---|---|---|
-| tt | 1.34 | 0.28 | 0.47 | 0.28 | 0.34 |
-| ss_cold | 1.78 | 0.16 | 0.53 | 0.47 | 0.41 |
-| ff_hot | 0.97 | 0.34 | 0.41 | 0.16 | 0.41 |
+| Bit | Step P | Step N | Error P, tt / ss_cold / ff_hot | Error N, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| 6 | 63.843 | 63.843 | -0.0003 / -0.0001 / -0.0004 | -0.0003 / -0.0002 / -0.0004 |
+| 5 | 31.920 | 31.920 | -0.0011 / -0.0012 / -0.0011 | -0.0011 / -0.0012 / -0.0011 |
+| 4 | 15.962 | 15.962 | +0.0016 / +0.0014 / +0.0018 | +0.0016 / +0.0014 / +0.0018 |
+| 3 | 7.982 | 7.982 | +0.0014 / +0.0013 / +0.0016 | +0.0014 / +0.0013 / +0.0016 |
+| 2 | 3.994 | 3.994 | +0.0040 / +0.0037 / +0.0044 | +0.0040 / +0.0037 / +0.0045 |
+| 1 | 1.996 | 1.996 | +0.0006 / +0.0005 / +0.0006 | +0.0006 / +0.0005 / +0.0007 |
+| 0 | 0.998 | 0.998 | +0.0000 / +0.0000 / +0.0001 | +0.0000 / +0.0000 / +0.0000 |
 
 The noise of every trim setting (comp_noise, a .noise estimate at the integration-phase
 operating point, LSB8 rms) and the setting that the trim rule takes:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.399 | 0.361 | 0.341 | 0.314 | 0.293 | 0.279 | 0.274 | 0.261 | 1 |
-| tt | 0.449 | 0.410 | 0.385 | 0.364 | 0.339 | 0.317 | 0.310 | 0.294 | 3 |
-| ff_hot | 0.496 | 0.460 | 0.446 | 0.422 | 0.380 | 0.364 | 0.355 | 0.340 | 5 |
+| tt | 0.446 | 0.410 | 0.388 | 0.365 | 0.335 | 0.321 | 0.317 | 0.289 | 2 |
+| ss_cold | 0.396 | 0.360 | 0.341 | 0.314 | 0.300 | 0.288 | 0.274 | 0.256 | 0 |
+| ff_hot | 0.505 | 0.476 | 0.450 | 0.422 | 0.392 | 0.373 | 0.356 | 0.336 | 4 |
 
-On a held residue of 0, 0.25 and 0.5 LSB8 with the comparator's noise injected each
-period, the fraction of ones was 0.514, 0.722 and 0.986 (0.500, 0.754 and 0.915 expected
-from the injected rms), and the counts n over 18 groups stayed within 0.036 of the
-binomial of the measured fraction (comp_repeat). The model's SNDR against comparator noise
-for 0 to 3 repeats, with the analysis beside it, is in doc/sndr_vs_noise.png (`make model`).
+The model's thresholds are those of the path rows: the model bench runs comp_offset.sp on
+each sample with ten points (decisions 1 to 8 and the supply 100 mV up and down), so both
+read the same search on the same grid. On a held residue of 0, 0.25 and 0.5 LSB8 with the
+comparator's noise injected each period, the counts n over 18 groups stayed within 0.014
+of the binomial of the measured fraction (comp_repeat). The model's SNDR against
+comparator noise for 0 to 3 repeats, with the analysis beside it, is in
+doc/sndr_vs_noise.png (`make model`).
 
-The conversion at tt reads code8 242, 185, 142, 113, 70, 14 and code10 969, 743, 569,
-455, 281, 57 for inputs of +0.798, +0.404, +0.102, -0.102, -0.404 and -0.798 V. The
-drawn comparator covers 415.3 um2 and is clean in DRC, in LVS and in the project's
-own rule script (LU.b and the wide-metal spaces). The comparator study that chose this
-form, with the figures of each candidate, is in the design notes, section 3; the
-crossings of the ranges (run before the base pair was widened) in section 5; the
-budgets missed on the drawn cell and their attempts in section 6.
+The conversion at tt reads code8 242, 186, 142, 113, 70, 14 and code10 969, 745, 569,
+455, 281, 57 for inputs of +0.798, +0.404, +0.102, -0.102, -0.404 and -0.798 V. Every
+drawn leaf is clean in DRC, in LVS and in the project's own rule script (LU.b and the
+wide-metal spaces). The comparator study that chose the comparator's form is in the design
+notes, section 3; the crossings of the ranges (run before the leaves were drawn) in
+section 5; the budgets missed on the drawn cell and their attempts in section 6.
 
 ![comparator layout](doc/sar_comp_layout.png)
+
+![capacitor array layout](doc/sar_cdac_layout.png)
 
 ## 3. Use
 
@@ -133,10 +168,9 @@ typical corner, printing each code8 and code10. `make test` builds everything fr
 runs `signoff run` whole on each configuration in signoff/ (the converter and each drawn
 leaf), the logic testbench, the project's layout rule script on every drawn leaf and the
 Python tests. CI runs `.ci/run`, which installs what it needs, runs `make typical` as a new
-clone would, and then `make test`. On this 8-core machine the run of section 2
-took 1618 s, under the 30 minutes that the work aims for; the same machine took 2112 s on
-commit 0046526, before the threshold searches were narrowed and the model bench ran its
-simulations side by side (design notes, section 1).
+clone would, and then `make test`. On this 8-core machine the run of section 2 took 2150 s,
+under the 40 minutes that the work aims for; the run before it, on commit cd344f6 with the
+model's memory deck at a 20 ps step, took 2478 s (design notes, section 1).
 
 | Target | What it does |
 |---|---|
@@ -204,26 +238,27 @@ counts the ones of decision 8 and the repeats.
 
 NTRIM2 to NTRIM0 are static. Each set bit enables one more branch of the comparator's
 pair, with its own input RC, and lowers the noise; setting 0 is the noisiest. The trim
-rule takes the setting whose noise lies nearest 0.37 LSB8 at the operating conditions:
-at the three sign-off corners it takes 3 at tt, 1 at ss_cold and 5 at ff_hot, and lands
-within 0.361 to 0.364 LSB8 (results, section 2). On a die, the same rule is applied to a
-measured noise, for example the spread of the repeat count n on a held input.
+rule takes the setting whose noise lies nearest 0.39 LSB8 at the operating conditions,
+where the gain at the worst offset peaks: at the three sign-off corners it takes 2 at tt,
+0 at ss_cold and 4 at ff_hot, and lands within 0.388 to 0.396 LSB8 (results, section 2).
+On a die, the same rule is applied to a measured noise, for example the spread of the
+repeat count n on a held input.
 
 The noise follows the temperature at a fixed setting. comp_noise reruns the chosen
 setting at -20, 25 and 85 C at each corner's process and supply (the sign-off of
-section 2):
+section 2, doc/datasheet.rst, section 5):
 
-| Corner, setting | -20 C | 25 C | 85 C | Inside 0.34 to 0.41 LSB8, linear between the points |
+| Corner, setting | -20 C | 25 C | 85 C | Inside 0.37 to 0.41 LSB8, linear between the points |
 |---|---|---|---|---|
-| tt, setting 3 | 0.327 | 0.364 | 0.412 | -4 to 82 C |
-| ss_cold (1.08 V), setting 1 | 0.361 | 0.402 | 0.456 | -20 to 34 C |
-| ff_hot (1.32 V), setting 5 | 0.291 | 0.316 | 0.363 | 56 to 85 C |
+| tt, setting 2 | 0.360 | 0.388 | 0.440 | -4 to 50 C |
+| ss_cold (1.08 V), setting 0 | 0.396 | 0.448 | 0.492 | -20 to -8 C |
+| ff_hot (1.32 V), setting 4 | 0.308 | 0.338 | 0.392 | 61 to 85 C |
 
-The noise rises by about 0.2 % a kelvin. In each of the three cases a setting holds the
-band for at least 29 K away from the temperature at which it was chosen (inside -20 to
-85 C), so the setting is to be chosen again whenever the die temperature has moved by
-more than 25 K since the last choice. The supply's own effect on the noise at a fixed
-temperature was not run.
+The noise rises by about 0.2 % a kelvin. The band is narrower than before (0.37 to 0.41
+LSB8 in place of 0.34 to 0.41), and at slow, cold and low supply the rule already takes the
+noisiest setting, so that case holds the band for only 12 K. The setting is therefore to
+be chosen again whenever the die temperature has moved by more than 10 K since the last
+choice. The supply's own effect on the noise at a fixed temperature was not run.
 
 ## 7. Files
 
