@@ -518,6 +518,35 @@ on come from the comparator study of section 3.
        neighbour capacitance besides its 64 units; the first bench assumed
        2 to 8 fF.
      - Bits 6 and 5 in four fingers (8/4 um and 6/3 um): 17.1 ns.
+   * - Layout slips met while the leaves were drawn: TopMetal1 notches
+       (TM1.b, 62 errors) beside the array's spine, bottom plates shorted by
+       the edge of a cut-out band, Metal1 and Metal2 under their least area at
+       the comparator's qs strip and hold vias, and a driver whose output
+       columns were skipped for one-finger inverters (LVS).
+     - Contacts drawn over whole unit plates, a band edge on the last
+       column's plates, contact strips shortened by narrower devices, and a
+       loop bound in the driver script.
+     - Each unit's contact lies under its strap only, the band edge was
+       moved, the strips and pads were drawn longer, and the loop bound was
+       corrected. DRC and LVS were clean on every leaf afterwards.
+   * - The first readings of the new leaf benches were wrong: drv_settle read
+       62.5 ns, and tgsw_track 0.046 LSB8.
+     - drv_settle's window ran into the next input edge, and tgsw_track read
+       the plate where S crossed half supply, after the NMOS had turned off,
+       so charge injection counted.
+     - The settling window ends at 82 ns, before the next edge, and the
+       tracking error is read 0.5 ns before S starts to fall.
+   * - path_decision_1 read 10.86 mV at ss_cold on sample 3 (limit 10), in
+       the sign-off of commit 45ee44a, after reading 11.37 mV and then at
+       most 4.34 mV on earlier draws of the samples.
+     - Decision 1's threshold follows the pair's own mismatch at about 0.28
+       of it: in scratch runs at ss_cold, 20 mV on M1 moved the threshold
+       12.5 mV at 0.651 V and 6.9 mV at 0.50 V of common mode, so the spread
+       of the distance is about 5 mV sigma. Each change to the comparator
+       reordered its extracted devices and redrew the samples.
+     - None yet; the row is on signoff/pending. A smaller pair mismatch
+       (larger pair) or a common-mode-independent input RC are the
+       candidates, and each moves the noise and the trim.
 
 2. Supply step with mismatch
 ============================
