@@ -110,7 +110,7 @@ core: netlist layouts
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	done
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -42,29 +42,7 @@ set bottom    [expr {$bus_top - 6 * $bus_step - 1.0}]
 
 # ---- painting ----------------------------------------------------------------
 
-set mirror 0
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2 {action paint}} {
-    global mirror
-    if {$mirror} {
-        set left [expr {-$x2}]
-        set x2   [expr {-$x1}]
-        set x1   $left
-    }
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    $action $layer
-}
-
-proc pad {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
+source layout/paint.tcl
 
 proc via3 {x y} {
     pad m3   $x $y 0.30 0.30
@@ -83,18 +61,6 @@ proc via5 {x y} {
     pad m5   $x $y 0.82 0.82
     pad via5 $x $y 0.62 0.62
     pad m6   $x $y 1.64 1.64
-}
-
-proc net_label {net layer x y} {
-    global mirror
-    if {$mirror} { set x [expr {-$x}] }
-    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
-    label $net c $layer
-}
-
-proc pin {net layer x y} {
-    net_label $net $layer $x $y
-    port make
 }
 
 # ---- placement ---------------------------------------------------------------

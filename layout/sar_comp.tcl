@@ -13,24 +13,7 @@ box values 0 0 0 0
 
 # ---- painting ----------------------------------------------------------------
 
-set mirror 0
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    global mirror
-    if {$mirror} {
-        set left [expr {-$x2}]
-        set x2   [expr {-$x1}]
-        set x1   $left
-    }
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
+source layout/paint.tcl
 
 # a wire between two points on one axis, square ends at the points
 proc hwire {layer x1 x2 y width} {
@@ -41,11 +24,6 @@ proc hwire {layer x1 x2 y width} {
 proc vwire {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pad {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
 # Via1 of one cut: Metal1 takes its 0.05 um end cap along m1, Metal2 along m2.
@@ -322,18 +300,6 @@ proc ring {kind x1 y1 x2 y2} {
         rect m1 [expr {$a - 0.05}] [expr {$b - 0.05}] [expr {$c + 0.05}] [expr {$d + 0.05}]
         rect $contact $a $b $c $d
     }
-}
-
-proc net_label {net layer x y} {
-    global mirror
-    if {$mirror} { set x [expr {-$x}] }
-    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
-    label $net c $layer
-}
-
-proc pin {net layer x y} {
-    net_label $net $layer $x $y
-    port make
 }
 
 # ---- floorplan ---------------------------------------------------------------

@@ -14,45 +14,13 @@ box values 0 0 0 0
 
 # ---- painting ----------------------------------------------------------------
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc pad {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
+source layout/paint.tcl
 
 # Via1 of one cut with its Metal2 end caps along x
 proc via1 {x y} {
     pad m1   $x $y 0.21 0.29
     pad m2   $x $y 0.29 0.20
     pad via1 $x $y 0.20 0.20
-}
-
-# a tie strip with its Metal1 rail, 0.30 um tall
-proc tie {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        lassign {psd psc} diff contact
-    } else {
-        lassign {nsd nsc} diff contact
-    }
-    rect $diff    $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect m1      [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-}
-
-proc pin {net layer x y} {
-    box values [snap [expr {$x - 0.05}]] [snap [expr {$y - 0.05}]] [snap [expr {$x + 0.05}]] [snap [expr {$y + 0.05}]]
-    label $net c $layer
-    port make
 }
 
 # ---- floorplan ---------------------------------------------------------------

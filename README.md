@@ -265,7 +265,7 @@ choice. The supply's own effect on the noise at a fixed temperature was not run.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: sar_tgsw, sar_cdac (typed out by scripts/gen_sar_cdac.py), sar_drv, sar_comp |
-| layout/ | the Magic scripts that draw the four leaves: sar_comp, sar_cdac (its bit map written by scripts/gen_sar_cdac.py), sar_tgsw, sar_drv |
+| layout/ | the Magic scripts that draw the four leaves: sar_comp, sar_cdac (its bit map written by scripts/gen_sar_cdac.py), sar_tgsw, sar_drv, and paint.tcl, the painting procedures they share |
 | spice/ | sar_analog and the dabsar top, hand-written SPICE |
 | rtl/ | sar_ctrl and its d_cosim wrapper, SystemVerilog |
 | model/ | the real-number SystemVerilog model of the converter around sar_ctrl |
